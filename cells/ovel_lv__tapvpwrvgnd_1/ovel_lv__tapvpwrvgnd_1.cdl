@@ -1,0 +1,2 @@
+.SUBCKT ovel_lv__tapvpwrvgnd_1 VGND VNB VPB VPWR
+.ENDS

@@ -1,0 +1,8 @@
+#!/usr/bin/env bash
+stage=$1
+shift
+start=$(date +%s)
+"$@"
+status=$?
+echo "stage $stage: $(( $(date +%s) - start )) s, exit $status"
+exit $status
