@@ -22,7 +22,7 @@ build/gds/%.gds: $$(wildcard cells/%/*) $(LAYOUT_SOURCES)
 
 lef: $(CELLS:%=build/views/lef/%.lef)
 
-build/views/lef/%.lef: build/gds/%.gds layout/lef.tcl
+build/views/lef/%.lef: build/gds/%.gds layout/lef.tcl layout/lef_pins.tcl
 	@mkdir -p build/run/lef/$* build/logs
 	@cd build/run/lef/$* && CELL=$* OUT=$(BUILD) $(MAGIC) $(CURDIR)/layout/lef.tcl \
 		> $(BUILD)/logs/lef_$*.log 2>&1 || { grep -h '^error' $(BUILD)/logs/lef_$*.log >&2; exit 1; }

@@ -12,8 +12,13 @@ set status [catch {
     }
 
     source [file join $root layout stdcell.tcl]
-    set description [namespace eval stdcell::description [list source [file join $folder cell.tcl]]]
-    set description [set stdcell::description::cell]
+    if {[catch {namespace eval stdcell::description [list source [file join $folder cell.tcl]]} problem]} {
+        error "$name: cell description cells/$name/cell.tcl does not read: $problem"
+    }
+    if {![info exists stdcell::description::cell] || [catch {dict size $stdcell::description::cell}]} {
+        error "$name: cell description cells/$name/cell.tcl sets no dictionary named cell"
+    }
+    set description $stdcell::description::cell
     foreach key {kind width ports} {
         if {![dict exists $description $key]} {
             error "$name: cell description has no $key"
@@ -39,6 +44,9 @@ set status [catch {
     save $name
 } message]
 if {$status} {
+    if {[info exists name] && ![string match "$name:*" $message]} {
+        set message "$name: $message"
+    }
     puts stderr "error: $message"
     exit 1
 }
