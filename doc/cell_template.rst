@@ -1,0 +1,115 @@
+Cell template
+=============
+
+Every cell is drawn by its layout program, cells/CELL/CELL.tcl, on the
+procedures of layout/stdcell.tcl. ``make layout`` runs one Magic process a
+cell through layout/build.tcl, which reads the cell description, draws the
+frame, runs the layout program, checks the pins and port order, reports the
+Magic DRC count and writes build/gds/CELL.gds and build/mag/CELL.mag.
+
+Row and frame
+-------------
+
+The site is ovel_lv_unit, 0.48 by 3.33 um, given in tech/ovel_lv_site.lef.
+A cell's width in its description must be a whole number of sites. The frame
+draws the rails, the wells and the implant bands, sets the cell's boundary
+and LEF class, and labels the supply ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Logic cell
+     - Tap cell
+   * - met1 rails
+     - VGND and VPWR, 0.48 um wide, centred on the bottom and top edges
+     - same
+   * - li1 rails
+     - 0.17 um, under the met1 rails, with mcon every 0.48 um from 0.24 um
+     - same
+   * - nwell
+     - from 1.665 um to the top edge, 0.19 um past each side
+     - same
+   * - nsdm
+     - from 0.19 um below the bottom edge to 1.665 um
+     - over the VGND rail (0.19 um either side), and from 2.045 um to
+       3.14 um
+   * - psdm
+     - from 1.665 um to 0.19 um above the top edge
+     - from 0.19 um to 1.285 um, and over the VPWR rail
+   * - LVTN
+     - the whole cell
+     - same
+
+The implant and LVTN bands are Magic mask hints, so that Magic's own implant
+generation around each device adds nothing outside them and abutted cells
+meet band to band. The tap's exchanged bands stop 0.38 um, one implant
+spacing, short of the logic cells' split, so no two bands of one implant
+touch at a corner. The n-well passes the cell's sides because the tap's
+n-tap needs 0.18 um of well around it in a cell one site wide.
+
+Devices
+-------
+
+Devices sit in two rows of 0.42 um fingers, the n-channel row from 0.35 to
+0.77 um and the p-channel row from 2.56 to 2.98 um. A gate column is one
+poly line over both rows, painted as nfetlvt and pfetlvt where it crosses
+the diffusion, with its own length in each row. Diffusion contacts sit at
+the row centre with li1 pads. Gates join through a poly bar between the rows
+that carries the input's poly contact.
+
+Pins
+----
+
+Signal pins are li1. Horizontal met1 tracks repeat every 0.37 um from
+0.185 um, and a row is nine tracks high, so they fall at the same heights in
+every cell and both row orientations. Vertical tracks repeat every 0.37 um
+and sites every 0.48 um, so a cell placed k sites along sees its vertical
+tracks moved by 0.48 k modulo 0.37 um, 37 different offsets in all. Each pin
+must hold a 0.17 um contact square on a track crossing at every one of these
+offsets, in both mirror images, away from the tracks under the rails. In
+practice a pin holds a horizontal li1 bar on a track, at least 0.53 um long
+with its ends on the 0.01 um grid. The build stops on a pin that misses.
+The check takes rows to start on a multiple of 0.37 um, which the block
+platform must keep.
+
+Layout procedures
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Draws
+   * - ``frame name width kind``
+     - boundary, rails, wells and bands; kind is logic or tap
+   * - ``diffusion side x1 x2``
+     - the n or p diffusion row between x1 and x2
+   * - ``gate x length_n length_p top_n bottom_p``
+     - a gate column centred on x, ending at top_n in the n row and
+       starting at bottom_p in the p row
+   * - ``poly x1 y1 x2 y2``, ``poly_contact x y``
+     - a poly bar, and a poly contact with its pad
+   * - ``diffusion_contact side x``, ``strap side x``
+     - a diffusion contact at the row centre, and its li1 strap to the rail
+   * - ``tap side x y1 y2 count``
+     - a tap diffusion with count contacts, strapped to its rail
+   * - ``wire x1 y1 x2 y2``, ``pin net x1 y1 x2 y2``
+     - li1, and li1 labelled as a signal port
+
+Ports are labelled in the order of the cell description, which is the kit's
+order: inputs, VGND, VNB, VPB, VPWR, outputs.
+
+Views
+-----
+
+``make lef`` loads build/mag/CELL.mag and writes build/views/lef/CELL.lef
+with Magic's ``lef write``. Magic writes one pin for each net, so in the tap,
+where the wells are tied to the rails, it would give VPB the rail metal and
+no pin to VPWR. layout/lef_pins.tcl moves the metal of a well pin to the
+supply pin of its net, which leaves VPB and VNB on the wells alone.
+
+Magic 8.3.629 saves the mask hint properties to the .mag file without their
+values, so build/mag/CELL.mag lacks the bands. The GDS is written by the same
+Magic process that painted the cell, which still holds them, and the .mag
+file serves only the LEF, which has no implant layers.

@@ -1,0 +1,44 @@
+# ovel_lv
+
+ovel_lv is a static CMOS standard-cell library for SKY130 that runs from a 0.5 V supply. Cells sit on rows 3.33 um high built from the library's own site, ovel_lv_unit (0.48 um), with met1 tracks on a 0.37 um pitch. Every cell is painted and labelled by a Magic Tcl program in cells/CELL/CELL.tcl, on shared procedures in layout/stdcell.tcl. The transistors are the kit's nfet_01v8_lvt and pfet_01v8_lvt.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the library: the layout (build/mag, build/gds) and the LEF views (build/views/lef) of every cell |
+| `make test` | runs the project's tests, builds the library, runs the whole sign-off and prints signoff/pending |
+
+Other targets are `make layout CELLS="..."`, `make lef`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make extract`, `make check` (the tests alone) and `make signoff`.
+
+## Sign-off
+
+The library is judged by `signoff`, a sign-off tool that the project needs and does not contain. `make signoff` runs `signoff run signoff/ovel_lv.toml`. Only a run whose last line is SIGNOFF PASS signs a release off. A run that ends SIGNOFF OPEN has failed only in items listed in signoff/pending, each with its reason, and no release is cut while that list holds a row.
+
+signoff/ovel_lv.limits.toml is the specification's part of the configuration. It is locked and kept equal to the project's master copy, which `signoff run` compares on every run.
+
+## Requirements
+
+| tool | used for |
+|---|---|
+| the sky130A kit under `$PDK_ROOT` (default /opt/pdk) | Magic technology, device models, DRC deck |
+| Magic 8.3 | layout, LEF |
+| Netgen, KLayout | used by `signoff` for LVS and DRC |
+| ngspice 45 | benches |
+| signoff | the sign-off |
+| GNU make, bash, Tcl 8.6 | build and tests |
+
+.ci/run installs what Debian provides of these and runs `make test`.
+
+## Files
+
+| path | contents |
+|---|---|
+| cells/CELL/ | layout program CELL.tcl, schematic CELL.cdl, cell description cell.tcl |
+| layout/ | shared Magic procedures and the build and LEF drivers |
+| tech/ | site LEF and routing tracks |
+| views/lef/ | committed LEF views, equal to the built ones |
+| benches/ | ngspice benches |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | the project's tests, with its own inputs in tests/cases and others' in tests/fixtures |
+| doc/ | cell template and design review |
