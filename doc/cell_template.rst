@@ -52,11 +52,12 @@ Devices
 -------
 
 Devices sit in two rows of 0.42 um fingers, the n-channel row from 0.35 to
-0.77 um and the p-channel row from 2.56 to 2.98 um. A gate column is one
-poly line over both rows, painted as nfetlvt and pfetlvt where it crosses
-the diffusion, with its own length in each row. Diffusion contacts sit at
-the row centre with li1 pads. Gates join through a poly bar between the rows
-that carries the input's poly contact.
+0.77 um and the p-channel row from 2.56 to 2.98 um. A gate is a poly column
+over one row, painted as nfetlvt or pfetlvt where it crosses the diffusion,
+and running to a poly bar between the rows that joins the gates of one input
+and carries its poly contact. The n-channel and p-channel gates of an input
+need not line up, so each row keeps its own contacted pitch and the output's
+drains stay small. Diffusion contacts sit at the row centre with li1 pads.
 
 Pins
 ----
@@ -85,9 +86,9 @@ Layout procedures
      - boundary, rails, wells and bands; kind is logic or tap
    * - ``diffusion side x1 x2``
      - the n or p diffusion row between x1 and x2
-   * - ``gate x length_n length_p top_n bottom_p``
-     - a gate column centred on x, ending at top_n in the n row and
-       starting at bottom_p in the p row
+   * - ``gate side x length end``
+     - a gate column of the n or p row centred on x, running to the poly
+       bar at height end
    * - ``poly x1 y1 x2 y2``, ``poly_contact x y``
      - a poly bar, and a poly contact with its pad
    * - ``diffusion_contact side x``, ``strap side x``

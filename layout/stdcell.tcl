@@ -166,16 +166,17 @@ proc stdcell::diffusion {side x1 x2} {
     rect [dict get {n ndiff p pdiff} $side] $x1 $bottom $x2 $top
 }
 
-proc stdcell::gate {x length_n length_p top_n bottom_p} {
+# gate column over one row, running to the poly bar at y = end
+proc stdcell::gate {side x length end} {
     variable poly_endcap
-    lassign [row n] n_bottom n_top
-    lassign [row p] p_bottom p_top
-    set half_n [expr {$length_n / 2.0}]
-    set half_p [expr {$length_p / 2.0}]
-    rect poly [expr {$x - $half_n}] [expr {$n_bottom - $poly_endcap}] [expr {$x + $half_n}] $top_n
-    rect poly [expr {$x - $half_p}] $bottom_p [expr {$x + $half_p}] [expr {$p_top + $poly_endcap}]
-    rect nfetlvt [expr {$x - $half_n}] $n_bottom [expr {$x + $half_n}] $n_top
-    rect pfetlvt [expr {$x - $half_p}] $p_bottom [expr {$x + $half_p}] $p_top
+    lassign [row $side] bottom top
+    set half [expr {$length / 2.0}]
+    if {$side eq "n"} {
+        rect poly [expr {$x - $half}] [expr {$bottom - $poly_endcap}] [expr {$x + $half}] $end
+    } else {
+        rect poly [expr {$x - $half}] $end [expr {$x + $half}] [expr {$top + $poly_endcap}]
+    }
+    rect [dict get {n nfetlvt p pfetlvt} $side] [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
 proc stdcell::poly {x1 y1 x2 y2} {
