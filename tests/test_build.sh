@@ -43,12 +43,12 @@ rm "$work/project/cells/ovel_lv__inv_1/ovel_lv__inv_1.tcl"
 expect_fail build/missing_layout_program ovel_lv__inv_1 "layout program cells/ovel_lv__inv_1/ovel_lv__inv_1.tcl is missing"
 
 copy
-cp -r tests/cases/layout/case_width "$work/project/cells/"
-expect_fail build/width_not_whole_sites case_width "width 2.50 um is not a whole number of 0.48 um sites"
+patch -s -d "$work/project" -p1 < tests/cases/layout/width_not_whole_sites.patch
+expect_fail build/width_not_whole_sites ovel_lv__inv_1 "width 2.50 um is not a whole number of 0.48 um sites"
 
 copy
-cp -r tests/cases/layout/case_short_pin "$work/project/cells/"
-expect_fail build/pin_misses_tracks case_short_pin "pin A misses every met1 track crossing"
+patch -s -d "$work/project" -p1 < tests/cases/layout/pin_misses_tracks.patch
+expect_fail build/pin_misses_tracks ovel_lv__inv_1 "pin A misses every met1 track crossing"
 
 copy
 printf 'set cell {\n    kind logic\n    width 2.40\n' > "$work/project/cells/ovel_lv__inv_1/cell.tcl"
