@@ -47,6 +47,7 @@ pending:
 test:
 	@tests/stage.sh check $(MAKE) --no-print-directory check
 	@tests/stage.sh build $(MAKE) --no-print-directory all
+	@tests/stage.sh benches $(MAKE) --no-print-directory benches
 	@tests/stage.sh signoff signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 	@cat build/check/summary

@@ -13,34 +13,72 @@ bench_temperature_tt_025C_0v50 := 25
 bench_section_ss_n40C_0v50 := ss
 bench_temperature_ss_n40C_0v50 := -40
 
-# run benches/BENCH.sp at CORNER in the target's folder
+# The fs run sets its own temperatures.
+bench_section_fs := fs
+
+# run benches/BENCH.sp at CORNER in the target's folder, with further ngspice options
 define bench_ngspice
-rm -rf $(@D) && mkdir -p $(@D)
-cp benches/spiceinit $(@D)/.spiceinit
-printf '.lib %s %s\n' $(bench_model_library) $(bench_section_$2) > $(@D)/corner.spice
-$(if $(bench_temperature_$2),printf '.temp %s\n' $(bench_temperature_$2) >> $(@D)/corner.spice)
-cd $(@D) && start=$$(date +%s) && \
-if $(NGSPICE) -b -D corner=$2 $(abspath benches/$1.sp) > ngspice.log 2>&1; then \
+@rm -rf $(@D) && mkdir -p $(@D)
+@cp benches/spiceinit $(@D)/.spiceinit
+@printf '.lib %s %s\n' $(bench_model_library) $(bench_section_$2) > $(@D)/corner.spice
+@$(if $(bench_temperature_$2),printf '.temp %s\n' $(bench_temperature_$2) >> $(@D)/corner.spice)
+@cd $(@D) && start=$$(date +%s) && \
+if $(NGSPICE) -b -D corner=$2 $3 $(abspath benches/$1.sp) > ngspice.out 2>&1; then \
 	echo "$1 $2: ngspice $$(($$(date +%s) - start)) s"; \
 else \
-	rm -f $(@F); echo "$1 $2: ngspice failed, see $(@D)/ngspice.log" >&2; exit 1; \
+	rm -f $(@F); echo "$1 $2: ngspice failed, see $(@D)/ngspice.out" >&2; exit 1; \
 fi
 endef
 
 # write the comparison report, then fail if the comparison failed
 define bench_report
-{ echo "Written by make $1."; $2; } > $(bench_build)/$1/report; \
+@{ echo "Written by make $1."; $(TCLSH) benches/compare_table.tcl -pending signoff/pending -name $1 $2 $(bench_build)/$1; } > $(bench_build)/$1/report; \
 status=$$?; cp $(bench_build)/$1/report benches/$1.report; cat benches/$1.report; exit $$status
 endef
 
+bench_inputs := benches/spiceinit benches/benches.mk
+
+# device currents
 device_iv_results := $(bench_corners:%=$(bench_build)/device_iv/%/device_iv.csv)
 
-$(device_iv_results): $(bench_build)/device_iv/%/device_iv.csv: benches/device_iv.sp benches/spiceinit benches/benches.mk
+$(device_iv_results): $(bench_build)/device_iv/%/device_iv.csv: benches/device_iv.sp $(bench_inputs)
 	$(call bench_ngspice,device_iv,$*)
 
 device_iv: $(device_iv_results)
-	$(call bench_report,device_iv,$(TCLSH) benches/device_check.tcl benches/device_table.csv $(bench_build)/device_iv)
+	$(call bench_report,device_iv,benches/device_table.csv)
 
-.PHONY: device_iv
+# nand3 output level
+nand3_pullup_levels_results := $(bench_build)/nand3_pullup_levels/fs/nand3_pullup_levels.csv
+
+$(nand3_pullup_levels_results): benches/nand3_pullup_levels.sp $(bench_inputs)
+	$(call bench_ngspice,nand3_pullup_levels,fs)
+
+nand3_pullup_levels: $(nand3_pullup_levels_results)
+	$(call bench_report,nand3_pullup_levels,benches/nand3_pullup_levels_table.csv)
+
+# fo4 delay
+# Each step is about a twentieth of the fastest stage delay at its corner.
+fo4_plan_step_tt_025C_0v50 := 0.4e-9
+fo4_plan_step_ss_n40C_0v50 := 5e-9
+fo4_plan_results := $(bench_corners:%=$(bench_build)/fo4_plan/%/fo4_plan.csv)
+
+$(fo4_plan_results): $(bench_build)/fo4_plan/%/fo4_plan.csv: benches/fo4_plan.sp $(bench_inputs)
+	$(call bench_ngspice,fo4_plan,$*,-D step=$(fo4_plan_step_$*))
+
+fo4_plan: $(fo4_plan_results)
+	$(call bench_report,fo4_plan,benches/fo4_plan_table.csv)
+
+# The kit's model library takes seconds to load in every ngspice process,
+# which is why each bench steps all its points in one process.
+model_load: benches/model_load.sp $(bench_inputs)
+	@mkdir -p $(bench_build)/model_load
+	@cd $(bench_build)/model_load && printf '.lib %s tt\n' $(bench_model_library) > corner.spice && \
+		cp $(CURDIR)/benches/spiceinit .spiceinit && start=$$(date +%s%N) && \
+		$(NGSPICE) -b $(CURDIR)/benches/model_load.sp > ngspice.out 2>&1 && \
+		echo "model load: $$(( ($$(date +%s%N) - start) / 1000000 )) ms for the combined library, section tt"
+
+benches: model_load device_iv nand3_pullup_levels fo4_plan
+
+.PHONY: device_iv nand3_pullup_levels fo4_plan model_load benches
 
 .DEFAULT_GOAL := $(bench_default_goal)

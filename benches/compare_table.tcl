@@ -1,0 +1,223 @@
+package require Tcl 8.6
+
+set tolerance 0.02
+set error_pattern {error|could not find|interrupted|aborted|fatal|not available|no such}
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc read_rows {path} {
+    set channel [open $path]
+    set header {}
+    set rows {}
+    while {[gets $channel line] >= 0} {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [lmap field [split $line ,] {string trim $field}]
+        if {$header eq ""} {
+            set header $fields
+            continue
+        }
+        set row [dict create]
+        foreach name $header value $fields {
+            if {$name ne ""} {
+                dict set row $name $value
+            }
+        }
+        lappend rows $row
+    }
+    close $channel
+    return [list $header $rows]
+}
+
+proc is_number {text} {
+    regexp $::number_pattern $text
+}
+
+# ngspice lowercases the text of a deck, so keys compare without case.
+proc figure_key {row columns} {
+    lmap column $columns {
+        set text [dict get $row $column]
+        expr {[is_number $text] ? [format %.4f $text] : [string tolower $text]}
+    }
+}
+
+proc decimal_places {text} {
+    if {[regexp {\.([0-9]+)$} $text -> digits]} {
+        return [string length $digits]
+    }
+    return 0
+}
+
+# A figure passes within the tolerance, or when it rounds to the table's
+# printed value, since the table prints some figures with one digit.
+proc passes {table measured} {
+    if {abs($measured - $table) <= $::tolerance * abs($table)} {
+        return 1
+    }
+    set places [decimal_places $table]
+    expr {[format %.*f $places $measured] eq [format %.*f $places $table]}
+}
+
+proc log_errors {path} {
+    if {![file exists $path]} {
+        return [list "no log $path"]
+    }
+    set channel [open $path]
+    set errors {}
+    while {[gets $channel line] >= 0} {
+        if {[regexp -nocase $::error_pattern $line]} {
+            lappend errors [string trim $line]
+        }
+    }
+    close $channel
+    return $errors
+}
+
+# A miss listed in the pending file as bench:NAME:KEY, where KEY joins the
+# row's key columns with slashes, is reported and does not fail the run.
+set pending ""
+set name ""
+while {[string match -* [lindex $argv 0]]} {
+    set argv [lassign $argv option value]
+    switch -- $option {
+        -pending {set pending $value}
+        -name {set name $value}
+        default {
+            puts stderr "unknown option $option"
+            exit 2
+        }
+    }
+}
+if {[llength $argv] != 2 || ($pending ne "" && $name eq "")} {
+    puts stderr "usage: tclsh compare_table.tcl ?-pending FILE -name BENCH? TABLE RESULTS"
+    exit 2
+}
+lassign $argv table_path results
+
+set listed {}
+if {$pending ne ""} {
+    set channel [open $pending]
+    set prefix "bench:$name:"
+    foreach line [split [read $channel] \n] {
+        if {[string first $prefix $line] == 0} {
+            lappend listed [lindex [regexp -inline {^\S+} [string range $line [string length $prefix] end]] 0]
+        }
+    }
+    close $channel
+}
+
+lassign [read_rows $table_path] header table
+set key_columns [lmap column $header {
+    if {$column in {unit value}} continue
+    set column
+}]
+foreach row $table {
+    foreach column [concat $key_columns value] {
+        if {![dict exists $row $column]} {
+            puts stderr "$table_path: a row has no $column"
+            exit 2
+        }
+    }
+    if {![regexp {^[0-9]+(\.[0-9]+)?$} [dict get $row value]]} {
+        puts stderr "$table_path: table value [dict get $row value] is not a plain decimal"
+        exit 2
+    }
+}
+
+# read every run folder
+set measured [dict create]
+set duplicates {}
+set errors {}
+set unreadable {}
+foreach folder [lsort [glob -nocomplain -type d -directory $results *]] {
+    set run [file tail $folder]
+    foreach message [log_errors [file join $folder ngspice.out]] {
+        lappend errors "$run: $message"
+    }
+    foreach path [lsort [glob -nocomplain -directory $folder *.csv]] {
+        foreach row [lindex [read_rows $path] 1] {
+            if {[catch {figure_key $row $key_columns} key]} {
+                lappend unreadable "$run: incomplete row in [file tail $path]"
+                continue
+            }
+            if {[dict exists $measured $key]} {
+                lappend duplicates $key
+            }
+            if {[dict exists $row value]} {
+                dict set measured $key [dict get $row value]
+            } else {
+                dict set measured $key ""
+            }
+        }
+    }
+}
+
+# compare
+set lines [list [concat $key_columns table measured difference verdict]]
+set counts [dict create pass 0 miss 0 missing 0 "not a number" 0 duplicate 0]
+set unlisted 0
+set stale 0
+foreach row $table {
+    set key [figure_key $row $key_columns]
+    set pending_key [join [lmap column $key_columns {dict get $row $column}] /]
+    set value [dict get $row value]
+    set difference -
+    if {![dict exists $measured $key]} {
+        set shown -
+        set verdict missing
+    } else {
+        set shown [dict get $measured $key]
+        if {$key in $duplicates} {
+            set verdict duplicate
+        } elseif {![is_number $shown]} {
+            set verdict "not a number"
+        } else {
+            set verdict [expr {[passes $value $shown] ? "pass" : "miss"}]
+            if {$value != 0} {
+                set difference [format %+.2f%% [expr {100.0 * ($shown - $value) / $value}]]
+            }
+            set shown [format %.4g $shown]
+        }
+    }
+    dict incr counts $verdict
+    set is_listed [expr {$pending_key in $listed}]
+    if {$verdict eq "miss"} {
+        if {$is_listed} {
+            set verdict "miss, listed in signoff/pending"
+        } else {
+            incr unlisted
+        }
+    } elseif {$verdict eq "pass" && $is_listed} {
+        set verdict "pass, but listed in signoff/pending"
+        incr stale
+    }
+    lappend lines [concat [lmap column $key_columns {dict get $row $column}] \
+        [list $value $shown $difference $verdict]]
+}
+
+set widths [lrepeat [llength [lindex $lines 0]] 0]
+foreach line $lines {
+    set widths [lmap width $widths field $line {expr {max($width, [string length $field])}}]
+}
+foreach line $lines {
+    set fields [lmap width [lrange $widths 0 end-1] field [lrange $line 0 end-1] {
+        format %-*s $width $field
+    }]
+    puts [join [concat $fields [list [lindex $line end]]] "  "]
+}
+
+foreach message $errors {
+    puts "ngspice: $message"
+}
+foreach message $unreadable {
+    puts "results: $message"
+}
+
+set total [llength $table]
+set misses [dict get $counts miss]
+set failed [expr {$total - [dict get $counts pass] - $misses + [llength $unreadable]}]
+puts "$total figures, [dict get $counts pass] pass, $misses miss ([expr {$misses - $unlisted}] listed), $failed missing or unreadable, [llength $errors] ngspice errors"
+if {$failed > 0 || [llength $errors] > 0 || $unlisted > 0 || $stale > 0} {
+    exit 1
+}
