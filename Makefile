@@ -4,6 +4,7 @@ CONFIG := signoff/ovel_lv.toml
 BUILD := $(CURDIR)/build
 
 CELLS ?= $(notdir $(wildcard cells/*))
+JOBS ?= $(shell nproc)
 LAYOUT_SOURCES := layout/stdcell.tcl layout/build.tcl tech/ovel_lv_site.lef tech/tracks.tcl
 
 .PHONY: all layout lef views extract check signoff test pending
@@ -46,8 +47,8 @@ pending:
 
 test:
 	@tests/stage.sh check $(MAKE) --no-print-directory check
-	@tests/stage.sh build $(MAKE) --no-print-directory all
-	@tests/stage.sh benches $(MAKE) --no-print-directory benches
+	@tests/stage.sh build $(MAKE) --no-print-directory -j$(JOBS) all
+	@tests/stage.sh benches $(MAKE) --no-print-directory -j$(JOBS) benches
 	@tests/stage.sh signoff signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 	@cat build/check/summary

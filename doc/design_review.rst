@@ -1,8 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any cell was drawn, and each finding
-changed the plan. This table keeps the findings with the run or test that
+The design review of the architecture found the faults below before any
+cell was drawn, and each finding changed the plan. This table keeps the
+findings with the run or test that
 covers each. A row whose part of the library is not built yet says so.
 
 .. list-table::

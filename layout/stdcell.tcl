@@ -13,7 +13,11 @@ namespace eval stdcell {
     variable contact_pitch 0.48
     variable local_extension 0.08
     variable poly_endcap 0.13
+    variable poly_enclosure 0.05
+    variable poly_enclosure_long 0.08
+    variable tap_enclosure 0.12
     variable metal_enclosure 0.03
+    variable metal_spacing 0.14
 
     variable cell ""
     variable width 0
@@ -54,6 +58,13 @@ proc stdcell::sites {width} {
         error "width $width um is not a whole number of $site um sites"
     }
     return $count
+}
+
+proc stdcell::gcd {a b} {
+    while {$b} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
 }
 
 proc stdcell::internal {value} {
@@ -186,8 +197,12 @@ proc stdcell::poly {x1 y1 x2 y2} {
 # poly contact with its pad, centred on (x, y)
 proc stdcell::poly_contact {x y} {
     variable contact
+    variable poly_enclosure
+    variable poly_enclosure_long
     set half [expr {$contact / 2.0}]
-    rect poly [expr {$x - $half - 0.08}] [expr {$y - $half - 0.05}] [expr {$x + $half + 0.08}] [expr {$y + $half + 0.05}]
+    set across [expr {$half + $poly_enclosure_long}]
+    set along [expr {$half + $poly_enclosure}]
+    rect poly [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
     rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -218,20 +233,24 @@ proc stdcell::strap {side x} {
 # tap diffusion with contacts, strapped to its rail
 proc stdcell::tap {side x y1 y2 count} {
     variable contact
+    variable tap_enclosure
+    variable local_extension
     set half [expr {$contact / 2.0}]
     lassign [read_site] name site height
     set layer [dict get {n nsubdiff p psubdiff} $side]
     set cut [dict get {n nsc p psc} $side]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    set pitch [expr {($y2 - $y1 - 0.24 - $contact) / max(1, $count - 1)}]
+    set first [expr {$y1 + $tap_enclosure}]
+    set last [expr {$y2 - $tap_enclosure - $contact}]
+    set pitch [expr {($last - $first) / max(1, $count - 1)}]
     for {set i 0} {$i < $count} {incr i} {
-        set y [expr {$y1 + 0.12 + $i * $pitch}]
+        set y [expr {$first + $i * $pitch}]
         rect $cut [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $contact}]
     }
     if {$side eq "p"} {
-        rect locali [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$y2 - 0.04}]
+        rect locali [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$last + $contact + $local_extension}]
     } else {
-        rect locali [expr {$x - $half}] [expr {$y1 + 0.04}] [expr {$x + $half}] $height
+        rect locali [expr {$x - $half}] [expr {$first - $local_extension}] [expr {$x + $half}] $height
     }
 }
 
@@ -253,12 +272,15 @@ proc stdcell::pin {net x1 y1 x2 y2} {
 
 # Tracks of met1 repeat every 0.37 um and sites every 0.48 um, so a cell
 # placed k sites along sees its vertical tracks shifted by 0.48 k modulo
-# 0.37.  A pin is accepted only if it holds a contact-sized square on a
-# track crossing at every such shift, in both mirror images of the cell.
+# 0.37, which takes 37 values.  A pin is accepted only if it holds a
+# contact-sized square on a track crossing at every such shift, in both
+# mirror images of the cell, clear of the tracks under the rails.  Rows are
+# taken to start on a horizontal track line, as nine tracks fill a row.
 proc stdcell::track_crossings {rectangles width} {
     variable contact
     variable rail_metal
     variable metal_enclosure
+    variable metal_spacing
     lassign [read_site] name site height
     set tracks [read_tracks met1]
     set pitch_x [dict get $tracks -x_pitch]
@@ -267,9 +289,10 @@ proc stdcell::track_crossings {rectangles width} {
     set offset_y [dict get $tracks -y_offset]
     set half [expr {$contact / 2.0}]
     set pad [expr {$half + 2 * $metal_enclosure}]
-    set clear [expr {$rail_metal + 0.14 + $pad}]
+    set clear [expr {$rail_metal + $metal_spacing + $pad}]
 
-    set shifts [expr {int(round($pitch_x * 100))}]
+    # distinct shifts of the track grid against the site grid
+    set shifts [expr {[internal $pitch_x] / [gcd [internal $site] [internal $pitch_x]]}]
     set missed {}
     foreach mirror {0 1} {
         for {set k 0} {$k < $shifts} {incr k} {

@@ -55,13 +55,14 @@ misses layout/pin_lower_row_alone {{0.20 1.21 0.55 1.38}}
 misses layout/pin_upper_row_alone {{0.38 1.58 0.73 1.75}}
 misses layout/pin_vertical_bar {{1.115 0.395 1.285 2.935}}
 
-# every offset is tried, in both mirror images
-set offsets [stdcell::track_crossings {{0.0 1.21 0.17 1.38}} 2.40]
-if {[llength $offsets] > 0 && [llength $offsets] <= 74} {
-    puts "PASS layout/offsets_listed"
+# every offset is tried, in both mirror images: a contact-sized pin meets
+# one of the 37 shifts in each
+set offsets [stdcell::track_crossings {{0.20 1.21 0.37 1.38}} 2.40]
+if {[llength $offsets] == 72} {
+    puts "PASS layout/all_37_offsets_tried"
 } else {
-    puts "FAIL layout/offsets_listed"
-    puts "  $offsets"
+    puts "FAIL layout/all_37_offsets_tried"
+    puts "  [llength $offsets] misses: $offsets"
 }
 set mirrored [stdcell::track_crossings {{2.0 1.21 2.4 1.38}} 2.40]
 if {[lsearch -glob $mirrored mirrored:*] >= 0 && [lsearch -glob $mirrored upright:*] >= 0} {
