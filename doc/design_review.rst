@@ -3,8 +3,8 @@ Design review
 
 The design review of the architecture found the faults below before any
 cell was drawn, and each finding changed the plan. This table keeps the
-findings with the run or test that
-covers each. A row whose part of the library is not built yet says so.
+findings with the run or test that covers each. A row whose part of the
+library is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,9 @@ covers each. A row whose part of the library is not built yet says so.
      - One process for each arc and corner, stepping all table points in a
        ``.control`` loop, at most 150 processes, and CI prints each stage's
        time and the model-load time.
-     - Not yet built. ``make test`` prints the time of each of its stages;
-       the characteriser does not exist yet.
+     - Not yet built. ``make test`` prints the time of each of its stages
+       and, from ``make model_load``, the time ngspice takes to load the
+       kit's combined library; the characteriser does not exist yet.
    * - 2
      - serious
      - The FO4 bounds came from devices without junction capacitance, so one
