@@ -53,4 +53,4 @@ test:
 	@$(MAKE) --no-print-directory pending
 	@cat build/check/summary
 
--include benches/benches.mk
+include benches/benches.mk
