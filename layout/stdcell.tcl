@@ -98,7 +98,7 @@ proc stdcell::frame {name cell_width kind} {
     variable contact_pitch
     variable width $cell_width
     lassign [read_site] site_name site height
-    set count [sites $width]
+    sites $width
 
     load $name -silent
     snap internal
@@ -124,7 +124,6 @@ proc stdcell::frame {name cell_width kind} {
     label_port VPB nwell 0 [expr {$height - $rail_metal}] $width $height
     rect pwell 0 0 $width $rail_metal
     label_port VNB pwell 0 0 $width $rail_metal
-    return $count
 }
 
 # Every cell has nsdm over the VGND rail and psdm over the VPWR rail, so
