@@ -12,6 +12,7 @@ set status [catch {
     set text [read $channel]
     close $channel
     set channel [open $path w]
+    puts $channel "# Written by make lef, from Magic's lef write with layout/lef_pins.tcl."
     puts -nonewline $channel [split_well_pins $text]
     close $channel
 } message]
