@@ -1,8 +1,7 @@
 package require Tcl 8.6
+source [file join [file dirname [info script]] report.tcl]
 
 set tolerance 0.02
-set error_pattern {error|could not find|interrupted|aborted|fatal|not available|no such}
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 proc read_rows {path} {
     set channel [open $path]
@@ -30,10 +29,6 @@ proc read_rows {path} {
     return [list $header $rows]
 }
 
-proc is_number {text} {
-    regexp $::number_pattern $text
-}
-
 # ngspice lowercases the text of a deck, so keys compare without case.
 proc figure_key {row columns} {
     lmap column $columns {
@@ -59,21 +54,6 @@ proc passes {table measured} {
     expr {[format %.*f $places $measured] eq [format %.*f $places $table]}
 }
 
-proc log_errors {path} {
-    if {![file exists $path]} {
-        return [list "no log $path"]
-    }
-    set channel [open $path]
-    set errors {}
-    while {[gets $channel line] >= 0} {
-        if {[regexp -nocase $::error_pattern $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    close $channel
-    return $errors
-}
-
 # A miss listed in the pending file as bench:NAME:KEY, where KEY joins the
 # row's key columns with slashes, is reported and does not fail the run.
 set pending ""
@@ -97,14 +77,7 @@ lassign $argv table_path results
 
 set listed {}
 if {$pending ne ""} {
-    set channel [open $pending]
-    set prefix "bench:$name:"
-    foreach line [split [read $channel] \n] {
-        if {[string first $prefix $line] == 0} {
-            lappend listed [lindex [regexp -inline {^\S+} [string range $line [string length $prefix] end]] 0]
-        }
-    }
-    close $channel
+    set listed [pending_keys $pending $name]
 }
 
 lassign [read_rows $table_path] header table
@@ -196,16 +169,7 @@ foreach row $table {
         [list $value $shown $difference $verdict]]
 }
 
-set widths [lrepeat [llength [lindex $lines 0]] 0]
-foreach line $lines {
-    set widths [lmap width $widths field $line {expr {max($width, [string length $field])}}]
-}
-foreach line $lines {
-    set fields [lmap width [lrange $widths 0 end-1] field [lrange $line 0 end-1] {
-        format %-*s $width $field
-    }]
-    puts [join [concat $fields [list [lindex $line end]]] "  "]
-}
+print_table $lines
 
 foreach message $errors {
     puts "ngspice: $message"
