@@ -59,6 +59,18 @@ and carries its poly contact. The n-channel and p-channel gates of an input
 need not line up, so each row keeps its own contacted pitch and the output's
 drains stay small. Diffusion contacts sit at the row centre with li1 pads.
 
+A series device of several fingers is drawn as parallel chains, each chain
+one finger of every device in the stack, with no contact on its inner nodes.
+Neighbouring chains are mirrored so that they share their end contacts, and
+the schematic gives each chain its own inner nodes. The chains carry equal
+currents by symmetry, so joining their inner nodes would change nothing but
+the width that the extra contacts take.
+
+Where the gates of two inputs cannot be joined by poly without crossing,
+each input gathers its gates on its li1 pin through poly contacts, and poly
+columns run under the other inputs' pins. The output's contacts in the two
+rows are joined by li1 beside the inputs' pins, never across them.
+
 Pins
 ----
 
@@ -93,6 +105,10 @@ Layout procedures
      - a poly bar, and a poly contact with its pad
    * - ``diffusion_contact side x``, ``strap side x``
      - a diffusion contact at the row centre, and its li1 strap to the rail
+   * - ``rail_contact side x``
+     - a diffusion contact strapped to its rail, its li1 held to the
+       contact's edge on the side away from the rail so that other li1 can
+       pass there
    * - ``tap side x y1 y2 count``
      - a tap diffusion with count contacts, strapped to its rail
    * - ``wire x1 y1 x2 y2``, ``pin net x1 y1 x2 y2``

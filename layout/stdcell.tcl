@@ -229,6 +229,24 @@ proc stdcell::strap {side x} {
     }
 }
 
+# A contact strapped to its rail whose li1 encloses it across the row and
+# not along it, so that other li1 may pass one spacing from the contact on
+# the side away from the rail.
+proc stdcell::rail_contact {side x} {
+    variable contact
+    variable local_extension
+    lassign [read_site] name site height
+    set half [expr {$contact / 2.0}]
+    set across [expr {$half + $local_extension}]
+    set y [row_centre $side]
+    if {$side eq "n"} {
+        rect locali [expr {$x - $across}] 0 [expr {$x + $across}] [expr {$y + $half}]
+    } else {
+        rect locali [expr {$x - $across}] [expr {$y - $half}] [expr {$x + $across}] $height
+    }
+    rect [dict get {n ndc p pdc} $side] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # tap diffusion with contacts, strapped to its rail
 proc stdcell::tap {side x y1 y2 count} {
     variable contact
