@@ -77,8 +77,57 @@ model_load: benches/model_load.sp $(bench_inputs)
 		$(NGSPICE) -b $(CURDIR)/benches/model_load.sp > ngspice.out 2>&1 && \
 		echo "model load: $$(( ($$(date +%s%N) - start) / 1000000 )) ms for the combined library, section tt"
 
-benches: model_load device_iv nand3_pullup_levels fo4_plan
+# output levels
+levels_sections := tt ss ff sf fs
+levels_temperatures := -40 25 100
+levels_bench = $(TCLSH) benches/levels.tcl
+levels_inputs := benches/levels.tcl $(wildcard cells/*/cell.tcl) signoff/ovel_lv.limits.toml $(bench_inputs)
+levels_report = $(levels_bench) report -sections "$(levels_sections)" -temperatures "$(levels_temperatures)"
 
-.PHONY: device_iv nand3_pullup_levels fo4_plan model_load benches
+# write and run the deck of SECTION on NETLIST in the target's folder
+# A failed section leaves no results and does not stop make, so that the
+# report after it names every cell that the failure voids.
+define levels_ngspice
+@rm -rf $(@D) && mkdir -p $(@D)
+@cp benches/spiceinit $(@D)/.spiceinit
+@start=$$(date +%s) && \
+if $(levels_bench) deck -section $2 -netlist $(abspath $1) -models $(bench_model_library) \
+		-temperatures "$(levels_temperatures)" > $(@D)/levels.sp && \
+	cd $(@D) && $(NGSPICE) -b levels.sp > ngspice.out 2>&1; then \
+	echo "levels $2: ngspice $$(($$(date +%s) - start)) s"; \
+else \
+	rm -f $(abspath $@); echo "levels $2: failed, see $(@D)" >&2; \
+fi
+endef
+
+levels_schematic := $(bench_build)/levels/schematic.spice
+levels_results := $(levels_sections:%=$(bench_build)/levels/%/levels.csv)
+
+$(levels_schematic): $(wildcard cells/*/*.cdl) $(levels_inputs)
+	@mkdir -p $(@D)
+	@$(levels_bench) schematic > $@ || { rm -f $@; exit 1; }
+
+$(levels_results): $(bench_build)/levels/%/levels.csv: $(levels_schematic) $(levels_inputs)
+	$(call levels_ngspice,$(levels_schematic),$*)
+
+levels: $(levels_results)
+	@{ echo "Written by make levels."; $(levels_report) -judge signoff/pending $(bench_build)/levels; } > $(bench_build)/levels/report; \
+	status=$$?; cp $(bench_build)/levels/report benches/levels.report; cat benches/levels.report; exit $$status
+
+# any netlist into any folder, for the command of signoff's bench levels
+ifneq ($(LEVELS_DIR),)
+$(if $(LEVELS_NETLIST),,$(error LEVELS_NETLIST is not set))
+levels_netlist_results := $(levels_sections:%=$(LEVELS_DIR)/%/levels.csv)
+
+$(levels_netlist_results): $(LEVELS_DIR)/%/levels.csv: $(LEVELS_NETLIST) $(levels_inputs)
+	$(call levels_ngspice,$(LEVELS_NETLIST),$*)
+endif
+
+levels_netlist: $(levels_netlist_results)
+	@$(levels_report) $(or $(LEVELS_DIR),$(error LEVELS_DIR is not set))
+
+benches: model_load device_iv nand3_pullup_levels fo4_plan levels
+
+.PHONY: device_iv nand3_pullup_levels fo4_plan model_load levels levels_netlist benches
 
 .DEFAULT_GOAL := $(bench_default_goal)
