@@ -52,8 +52,8 @@ library is not built yet says so.
        nsdm over VGND and psdm over VPWR, so that cells in abutting rows
        always meet with like implants.
      - ``make test``, in ``signoff run signoff/ovel_lv.toml``: checks drc and
-       abutment on ovel_lv__tapvpwrvgnd_1 beside ovel_lv__inv_1 in every
-       pair and flip.
+       abutment on ovel_lv__tapvpwrvgnd_1 beside the four logic cells in
+       every pair and flip (55 side-by-side junctions in 12 rows).
    * - 5
      - serious
      - With only the central cells the flow stops with RSZ-0022, looks for a
@@ -70,12 +70,14 @@ library is not built yet says so.
      - Not yet built.
    * - 7
      - serious
-     - pfet_01v8_lvt at L = 0.35 um lets a NAND3 low output sit at 0.47 V at
+     - pfet_01v8_lvt at L = 0.35 um lets a NAND3 low output sit at 0.49 V at
        fs 25 C.
      - Pull-ups at L = 0.6 um, and the locked row output_levels at every
        process section and temperature.
-     - Not yet built. ovel_lv__inv_1 is drawn with its pull-ups at
-       L = 0.6 um; bench levels is not written.
+     - ``make test``: ``make levels`` runs bench levels on the schematics of
+       the four logic cells, and ``signoff run`` runs it on their extracted
+       netlists for spec row output_levels. Both gave a worst of 6.494%,
+       ovel_lv__nand3_1 at fs 100 C.
    * - 8
      - serious
      - The tap and fill leakage rows could not fail, since both cells extract
@@ -89,8 +91,11 @@ library is not built yet says so.
        reads, so no fault could be caught.
      - Each fault entry rebuilds its cell with ``make layout CELLS=...``,
        which does not stop on a DRC error.
-     - Not yet built. ``make layout`` prints the Magic DRC count and goes on;
-       the faults wait for nand3_1 and aoi21_1.
+     - ``make test``, in ``signoff run``: check faults applies
+       tests/faults/aoi21_swap_a1_b1.patch and
+       tests/faults/nand3_cut_inner_node.patch to copies of the project,
+       rebuilds the cell with ``make layout CELLS=...``, and requires lvs to
+       fail. Both are caught.
    * - 10
      - minor
      - A bound on the NAND3 glitch ratio could never be above 1.
@@ -112,12 +117,13 @@ library is not built yet says so.
      - ``make check``: tests/test_layout.tcl tries all 37 offsets in both
        mirror images on pins at and one grid step past the limit, and
        tests/test_build.sh builds a cell whose pin is one grid step short.
-       ``make layout`` applies the same check to every pin of every cell.
+       ``make layout`` applies the same check to every pin of the five
+       cells.
        The routed block is not yet built.
    * - 13
      - minor
      - Twelve row cells in four flips give 576 junctions, more than the 500
        an ordinary run judges.
      - A release run judges them all.
-     - Not yet built. Two row cells are drawn, and every pair and flip of
+     - Not yet built. Five row cells are drawn, and every pair and flip of
        them is judged in each ordinary run.

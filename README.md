@@ -2,6 +2,18 @@
 
 ovel_lv is a static CMOS standard-cell library for SKY130 that runs from a 0.5 V supply. Cells sit on rows 3.33 um high built from the library's own site, ovel_lv_unit (0.48 um), with met1 tracks on a 0.37 um pitch. Every cell is painted and labelled by a Magic Tcl program in cells/CELL/CELL.tcl, on shared procedures in layout/stdcell.tcl. The transistors are the kit's nfet_01v8_lvt and pfet_01v8_lvt.
 
+## Cells
+
+| cell | function | width (sites) | devices |
+|---|---|---|---|
+| ovel_lv__inv_1 | Y = !A | 5 | n 2, p 2 |
+| ovel_lv__nand3_1 | Y = !(A & B & C) | 13 | n 3 chains of A, B, C; p 1 each |
+| ovel_lv__nor2_1 | Y = !(A \| B) | 9 | n 1 each; p 2 chains of A, B |
+| ovel_lv__aoi21_1 | Y = !((A1 & A2) \| B1) | 9 | n 2 chains of A1, A2 and 1 of B1; p chains A1, B1 and A2, B1 |
+| ovel_lv__tapvpwrvgnd_1 | well and substrate tie | 1 | |
+
+Fingers are 0.42 um wide, nfet_01v8_lvt at L = 0.35 um and pfet_01v8_lvt at L = 0.6 um. Every cell has the supply ports VPWR, VGND, VPB and VNB. doc/sizing_study.rst gives the reasons for the sizes, the output levels and the areas beside the kit's high-speed cells.
+
 ## Commands
 
 | command | what it does |
@@ -9,7 +21,7 @@ ovel_lv is a static CMOS standard-cell library for SKY130 that runs from a 0.5 V
 | `make` | builds the library: the layout (build/mag, build/gds) and the LEF views (build/views/lef) of every cell |
 | `make test` | runs the project's tests, builds the library, runs the whole sign-off and prints signoff/pending |
 
-Other targets are `make layout CELLS="..."`, `make lef`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make extract`, `make check` (the tests alone) and `make signoff`.
+Other targets are `make layout CELLS="..."`, `make lef`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make extract`, `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures) and `make signoff`.
 
 ## Sign-off
 
@@ -40,5 +52,5 @@ signoff/ovel_lv.limits.toml is the specification's part of the configuration. It
 | views/lef/ | committed LEF views, equal to the built ones |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | the project's tests, with its own inputs in tests/cases and others' in tests/fixtures |
-| doc/ | cell template and design review |
+| tests/ | the project's tests, with its own inputs in tests/cases, others' in tests/fixtures and the planted faults of sign-off in tests/faults |
+| doc/ | cell template, sizing study and design review |
