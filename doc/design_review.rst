@@ -52,8 +52,9 @@ library is not built yet says so.
        nsdm over VGND and psdm over VPWR, so that cells in abutting rows
        always meet with like implants.
      - ``make test``, in ``signoff run signoff/ovel_lv.toml``: checks drc and
-       abutment on ovel_lv__tapvpwrvgnd_1 beside the four logic cells in
-       every pair and flip (55 side-by-side junctions in 12 rows).
+       abutment on ovel_lv__tapvpwrvgnd_1 beside the four logic cells, side
+       by side in every pair and flip (55 junctions in 12 rows), and above
+       and below on the sample that signoff draws.
    * - 5
      - serious
      - With only the central cells the flow stops with RSZ-0022, looks for a

@@ -49,9 +49,10 @@ between gates with no contact, 0.04 um of diffusion past an end contact and
 
 Each cell therefore uses fewer fingers, as the method would give them on an
 inverter of half the unit (one n and one p finger). The series and parallel
-ratios of the method stay, so a cell drives about half the current of
-ovel_lv__inv_1 on either edge, with the one exception of ovel_lv__aoi21_1
-given below. The output level holds at every point.
+ratios of the method stay, so by finger count a cell drives about half the
+current of ovel_lv__inv_1 on either edge, with the one exception of
+ovel_lv__aoi21_1 given below. No delay of these cells has been simulated
+yet. The output level holds at every point.
 
 Drawn devices
 ~~~~~~~~~~~~~
@@ -95,8 +96,8 @@ ovel_lv__nor2_1
    Two chains of pull-ups carry the current of one finger, as the single
    n-channel finger of each input does. The p row of four 0.60 um gates
    needs 3.90 um, so the cell takes nine sites, where eight give 3.84 um.
-   One chain would fit in five sites, but would halve the rising current
-   again on the side that is already the weaker at ss -40 C.
+   One chain would fit in five sites by the same count, but would halve the
+   rising current again on the side that is already the weaker at ss -40 C.
 
 ovel_lv__aoi21_1
    The n-channel side follows the method on the half unit. The p-channel

@@ -3,8 +3,9 @@ cd "$(dirname "$0")/.."
 name=levels/nand3_against_pullup_bench
 folder=build/check/levels_nand3
 
-# The cell's three series chains and the pull-up bench's stack of three
-# fingers a device are the same circuit, so the two levels agree closely.
+# The cell's three chains and the pull-up bench's stack of three fingers a
+# device carry the same currents, since the chains' inner nodes sit at equal
+# voltages, so the two levels agree closely.
 # Three percent still fails a factor of two or a level from the wrong rail.
 tolerance=0.03
 
@@ -20,7 +21,7 @@ tclsh benches/levels.tcl schematic > "$folder/schematic.spice" || fail "no schem
 make -s --no-print-directory "$folder/fs/levels.csv" LEVELS_NETLIST="$folder/schematic.spice" LEVELS_DIR="$folder" \
     || fail "make failed"
 [ -f "$folder/fs/levels.csv" ] || fail "no results in $folder/fs"
-errors=$(grep -Ei 'error|could not find|interrupted|aborted|fatal|not available|no such' "$folder/fs/ngspice.out")
+errors=$(printf 'source benches/report.tcl\nputs [join [log_errors {%s}] \\n]\n' "$folder/fs/ngspice.out" | tclsh)
 [ -z "$errors" ] || fail "ngspice: $errors"
 
 # all inputs high at 100 C
