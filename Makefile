@@ -7,10 +7,10 @@ CELLS ?= $(notdir $(wildcard cells/*))
 JOBS ?= $(shell nproc)
 LAYOUT_SOURCES := layout/stdcell.tcl layout/build.tcl tech/ovel_lv_site.lef tech/tracks.tcl
 
-.PHONY: all layout lef views extract check signoff test pending
+.PHONY: all layout lef views extract verilog check signoff test pending
 .SECONDEXPANSION:
 
-all: layout lef
+all: layout lef lib verilog
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -28,12 +28,23 @@ build/views/lef/%.lef: build/gds/%.gds layout/lef.tcl layout/lef_pins.tcl
 	@cd build/run/lef/$* && CELL=$* OUT=$(BUILD) $(MAGIC) $(CURDIR)/layout/lef.tcl \
 		> $(BUILD)/logs/lef_$*.log 2>&1 || { grep -h '^error' $(BUILD)/logs/lef_$*.log >&2; exit 1; }
 
-views: lef
-	@mkdir -p views/lef
+views: lef lib verilog
+	@mkdir -p views/lef views/lib views/verilog
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/lib/*.lib views/lib/
+	cp build/views/verilog/*.v views/verilog/
 
-extract: layout
-	signoff extract $(CONFIG)
+extract: $(CELLS:%=build/extracted/%.spice)
+
+# the netlist that is characterised and simulated by signoff
+build/extracted/%.spice: build/gds/%.gds $(CONFIG)
+	@signoff extract $(CONFIG) $* > /dev/null
+
+verilog: build/views/verilog/ovel_lv.v
+
+build/views/verilog/ovel_lv.v: build/views/lib/ovel_lv__tt_025C_0v50.lib char/verilog.tcl char/cells.tcl $(wildcard cells/*/cell.tcl)
+	@mkdir -p $(@D)
+	@$(TCLSH) char/verilog.tcl $< > $@.part && mv $@.part $@ || { rm -f $@.part; exit 1; }
 
 check:
 	@tests/run.sh
@@ -47,10 +58,12 @@ pending:
 
 test:
 	@tests/stage.sh check $(MAKE) --no-print-directory check
-	@tests/stage.sh build $(MAKE) --no-print-directory -j$(JOBS) all
+	@tests/stage.sh build $(MAKE) --no-print-directory -j$(JOBS) layout lef
+	@tests/stage.sh characterisation $(MAKE) --no-print-directory -j$(JOBS) model_load lib verilog
 	@tests/stage.sh benches $(MAKE) --no-print-directory -j$(JOBS) benches
 	@tests/stage.sh signoff signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 	@cat build/check/summary
 
 include benches/benches.mk
+include char/char.mk

@@ -1,47 +1,10 @@
-package require Tcl 8.6
-source [file join [file dirname [info script]] report.tcl]
+source [file join [file dirname [info script]] .. char cells.tcl]
 
 set columns {cell state output temperature voltage level}
 set supply_ports {VPWR vpwr VPB vpwr VGND 0 VNB 0}
 
-proc stop {message} {
-    puts stderr $message
-    exit 2
-}
-
-proc options {arguments defaults} {
-    set given $defaults
-    while {[string match -* [lindex $arguments 0]]} {
-        set arguments [lassign $arguments option value]
-        set name [string range $option 1 end]
-        if {![dict exists $defaults $name]} {
-            stop "unknown option $option"
-        }
-        dict set given $name $value
-    }
-    return [list $given $arguments]
-}
-
-# The limits file is TOML, of which this reads only the [[corner]] and
-# [[spec]] tables with their one-line keys.
 proc read_limits {path} {
-    set tables {}
-    set current ""
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
-            if {$current ne ""} {
-                lappend tables $current
-            }
-            set current [dict create kind $kind]
-        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            regexp {^"(.*)"$} $value -> value
-            dict set current $key $value
-        }
-    }
-    if {$current ne ""} {
-        lappend tables $current
-    }
+    set tables [read_tables $path]
 
     set supplies {}
     set bound ""
@@ -72,73 +35,6 @@ proc read_limits {path} {
     return [dict create vdd [lindex $supplies 0] bound $bound]
 }
 
-proc read_descriptions {folder} {
-    set cells [dict create]
-    foreach path [lsort [glob -nocomplain -directory $folder */cell.tcl]] {
-        set name [file tail [file dirname $path]]
-        set reader [interp create -safe]
-        if {[catch {$reader eval [read_text $path]; $reader eval {set cell}} cell]} {
-            interp delete $reader
-            stop "$path: $cell"
-        }
-        interp delete $reader
-        foreach key {kind inputs outputs function ports} {
-            if {![dict exists $cell $key]} {
-                stop "$path: the description has no $key"
-            }
-        }
-        if {[dict get $cell kind] ne "logic"} {
-            continue
-        }
-        if {[lsort [dict keys [dict get $cell function]]] ne [lsort [dict get $cell outputs]]} {
-            stop "$path: the function does not give every output once"
-        }
-        dict set cells $name $cell
-    }
-    if {[dict size $cells] == 0} {
-        stop "$folder: no logic cell is described"
-    }
-    return $cells
-}
-
-# State bits follow the order of the inputs, the first input leftmost.
-proc states {inputs} {
-    set count [llength $inputs]
-    set result {}
-    for {set index 0} {$index < (1 << $count)} {incr index} {
-        lappend result [format %0*b $count $index]
-    }
-    return $result
-}
-
-proc state_text {inputs bits} {
-    join [lmap input $inputs bit [split $bits ""] {string cat $input : $bit}]
-}
-
-proc expected_level {cell output bits} {
-    set inputs [dict get $cell inputs]
-    set expression [dict get $cell function $output]
-    set values [dict create]
-    foreach input $inputs bit [split $bits ""] {
-        dict set values $input $bit
-    }
-    set text ""
-    foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|.} $expression] {
-        if {[dict exists $values $token]} {
-            append text [dict get $values $token]
-        } elseif {[string first $token "01!&|^() "] >= 0} {
-            append text $token
-        } else {
-            stop "function $expression: $token is neither an input nor an operator"
-        }
-    }
-    set level [expr $text]
-    if {$level ni {0 1}} {
-        stop "function $expression gives $level in state $bits"
-    }
-    return $level
-}
-
 # schematic netlist
 
 proc schematic {cells folder} {
@@ -157,22 +53,6 @@ proc schematic {cells folder} {
 }
 
 # deck
-
-proc subcircuit_ports {path} {
-    set text [string map [list "\n+" " "] [read_text $path]]
-    set found [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt"} {
-            set ports [lmap word [lrange $words 2 end] {
-                if {[string first = $word] >= 0 || [string tolower $word] eq "params:"} break
-                set word
-            }]
-            dict set found [string tolower [lindex $words 1]] $ports
-        }
-    }
-    return $found
-}
 
 proc instance {name cell bits netlist_ports} {
     set nodes [dict create]
@@ -427,7 +307,10 @@ lassign [options $argv {
     cells cells limits signoff/ovel_lv.limits.toml netlist "" models "" section ""
     sections "" temperatures "" judge ""
 }] given arguments
-set cells [read_descriptions [dict get $given cells]]
+set cells [logic_cells [read_descriptions [dict get $given cells]]]
+if {[dict size $cells] == 0} {
+    stop "[dict get $given cells]: no logic cell is described"
+}
 
 switch -- $command {
     schematic {

@@ -18,10 +18,10 @@ Fingers are 0.42 um wide, nfet_01v8_lvt at L = 0.35 um and pfet_01v8_lvt at L = 
 
 | command | what it does |
 |---|---|
-| `make` | builds the library: the layout (build/mag, build/gds) and the LEF views (build/views/lef) of every cell |
+| `make` | builds the library: the layout (build/mag, build/gds), LEF (build/views/lef), Liberty at both corners (build/views/lib) and Verilog (build/views/verilog) of every cell |
 | `make test` | runs the project's tests, builds the library, runs the whole sign-off and prints signoff/pending |
 
-Other targets are `make layout CELLS="..."`, `make lef`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make extract`, `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures) and `make signoff`.
+Other targets are `make layout CELLS="..."`, `make lef`, `make extract` (the netlists of `signoff extract`), `make lib` (the characteriser, doc/characterisation.rst), `make verilog`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures) and `make signoff`.
 
 ## Sign-off
 
@@ -36,7 +36,7 @@ signoff/ovel_lv.limits.toml is the specification's part of the configuration. It
 | the sky130A kit under `$PDK_ROOT` (default /opt/pdk) | Magic technology, device models, DRC deck |
 | Magic 8.3 | layout, LEF |
 | Netgen, KLayout | used by `signoff` for LVS and DRC |
-| ngspice 45 | benches |
+| ngspice 45 | characterisation and benches |
 | signoff | the sign-off |
 | GNU make, bash, Tcl 8.6 | build and tests |
 
@@ -48,9 +48,10 @@ signoff/ovel_lv.limits.toml is the specification's part of the configuration. It
 |---|---|
 | cells/CELL/ | layout program CELL.tcl, schematic CELL.cdl, cell description cell.tcl |
 | layout/ | shared Magic procedures and the build and LEF drivers |
+| char/ | the characteriser and the Liberty and Verilog writers |
 | tech/ | site LEF and routing tracks |
-| views/lef/ | committed LEF views, equal to the built ones |
+| views/ | committed LEF, Liberty and Verilog views, equal to the built ones |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | the project's tests, with its own inputs in tests/cases, others' in tests/fixtures and the planted faults of sign-off in tests/faults |
-| doc/ | cell template, sizing study and design review |
+| doc/ | cell template, characterisation, sizing study and design review |
