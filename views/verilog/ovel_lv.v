@@ -15,11 +15,11 @@ module ovel_lv__aoi21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
     assign Y = ~((A1&A2)|B1);
 
     specify
-        if (A2&~B1) (A1 -=> Y) = (60.756, 53.011);
-        if (A1&~B1) (A2 -=> Y) = (63.474, 55.561);
-        if (~A1&~A2) (B1 -=> Y) = (39.986, 52.528);
-        if (~A1&A2) (B1 -=> Y) = (58.678, 52.841);
-        if (A1&~A2) (B1 -=> Y) = (61.565, 52.933);
+        if (A2&~B1) (A1 -=> Y) = (60.76, 53.012);
+        if (A1&~B1) (A2 -=> Y) = (63.478, 55.561);
+        if (~A1&~A2) (B1 -=> Y) = (39.99, 52.529);
+        if (~A1&A2) (B1 -=> Y) = (58.682, 52.843);
+        if (A1&~A2) (B1 -=> Y) = (61.571, 52.935);
     endspecify
 endmodule
 
@@ -34,7 +34,7 @@ module ovel_lv__inv_1 (A, VGND, VNB, VPB, VPWR, Y);
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (32.007, 39.999);
+        (A -=> Y) = (32.011, 40);
     endspecify
 endmodule
 
@@ -51,9 +51,9 @@ module ovel_lv__nand3_1 (A, B, C, VGND, VNB, VPB, VPWR, Y);
     assign Y = ~(A&B&C);
 
     specify
-        if (B&C) (A -=> Y) = (41.834, 51.932);
-        if (A&C) (B -=> Y) = (43.161, 55.499);
-        if (A&B) (C -=> Y) = (44.468, 58.387);
+        if (B&C) (A -=> Y) = (41.838, 51.932);
+        if (A&C) (B -=> Y) = (43.166, 55.499);
+        if (A&B) (C -=> Y) = (44.473, 58.387);
     endspecify
 endmodule
 
@@ -69,8 +69,8 @@ module ovel_lv__nor2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
     assign Y = ~(A|B);
 
     specify
-        if (~B) (A -=> Y) = (40.169, 52.783);
-        if (~A) (B -=> Y) = (38.995, 51.358);
+        if (~B) (A -=> Y) = (40.172, 52.784);
+        if (~A) (B -=> Y) = (39, 51.359);
     endspecify
 endmodule
 
