@@ -22,9 +22,10 @@ library is not built yet says so.
      - One process for each arc and corner, stepping all table points in a
        ``.control`` loop, at most 150 processes, and CI prints each stage's
        time and the model-load time.
-     - Not yet built. ``make test`` prints the time of each of its stages
-       and, from ``make model_load``, the time ngspice takes to load the
-       kit's combined library; the characteriser does not exist yet.
+     - ``make test``: the characterisation stage runs ``make model_load``,
+       which prints the time ngspice takes to load the kit's combined
+       library, and ``make lib``, which prints each process's time and their
+       count (32 for both corners), and the stage prints its own time.
    * - 2
      - serious
      - The FO4 bounds came from devices without junction capacitance, so one
