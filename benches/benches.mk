@@ -126,8 +126,83 @@ endif
 levels_netlist: $(levels_netlist_results)
 	@$(levels_report) $(or $(LEVELS_DIR),$(error LEVELS_DIR is not set))
 
-benches: model_load device_iv nand3_pullup_levels fo4_plan levels
+# decks that signoff runs too
+# signoff gives such a deck its models and cells. Here run.sp includes the
+# corner's models, then any further netlists, then the deck, and the deck
+# finds the project's files under $ROOT.
+define deck_ngspice
+@rm -rf $(@D) && mkdir -p $(@D)
+@cp benches/spiceinit $(@D)/.spiceinit
+@printf '.lib %s %s\n.temp %s\n' $(bench_model_library) $(bench_section_$2) $(bench_temperature_$2) > $(@D)/corner.spice
+@{ printf '* %s at %s\n.include corner.spice\n' $1 $2; \
+	for netlist in $(abspath $3) $(abspath benches/$1.sp); do printf '.include %s\n' $$netlist; done; \
+	printf '.end\n'; } > $(@D)/run.sp
+@cd $(@D) && start=$$(date +%s) && \
+if ROOT=$(CURDIR) $(NGSPICE) -b run.sp > ngspice.out 2>&1; then \
+	touch finished; echo "$1 $2: ngspice $$(($$(date +%s) - start)) s"; \
+else \
+	echo "$1 $2: ngspice failed, see $(@D)/ngspice.out" >&2; exit 1; \
+fi
+endef
 
-.PHONY: device_iv nand3_pullup_levels fo4_plan model_load levels levels_netlist benches
+# judge the figures of BENCH in every corner's folder by the specification's rows
+define deck_report
+@{ echo "Written by make $1."; $(TCLSH) benches/spec_report.tcl -limits signoff/ovel_lv.limits.toml \
+	-bench $2 -figures "$3" -corners "$4" $(bench_build)/$1; } > $(bench_build)/$1/report; \
+status=$$?; cp $(bench_build)/$1/report benches/$1.report; cat benches/$1.report; exit $$status
+endef
+
+deck_inputs := benches/spec_report.tcl signoff/ovel_lv.limits.toml $(bench_inputs)
+
+# one extraction a cell, since signoff gives each its own folder
+# The Makefile turns on second expansion, which gives $$* its stem here.
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	@signoff extract $(CONFIG) $*
+
+build/extracted/sky130_fd_sc_hd__inv_1.spice:
+	@signoff extract $(CONFIG) sky130_fd_sc_hd__inv_1
+
+# fo4 delay of the extracted inv_1
+fo4_results := $(bench_corners:%=$(bench_build)/fo4/%/finished)
+
+$(fo4_results): $(bench_build)/fo4/%/finished: benches/fo4.sp build/extracted/ovel_lv__inv_1.spice $(bench_inputs)
+	$(call deck_ngspice,fo4,$*)
+
+fo4: $(fo4_results) $(deck_inputs)
+	$(call deck_report,fo4,fo4,fall_delay_ns rise_delay_ns delay_ns,$(bench_corners))
+
+# fo4 stage against the kit's inv_1
+# The specification bounds these figures at the typical corner only.
+fo4_hd_corners := tt_025C_0v50
+fo4_hd_figures := ovel_delay_ns hd_delay_ns speedup ovel_energy_fj hd_energy_fj energy_ratio
+fo4_hd_results := $(fo4_hd_corners:%=$(bench_build)/fo4_hd/%/finished)
+
+$(fo4_hd_results): $(bench_build)/fo4_hd/%/finished: benches/fo4_hd.sp \
+		build/extracted/ovel_lv__inv_1.spice build/extracted/sky130_fd_sc_hd__inv_1.spice $(bench_inputs)
+	$(call deck_ngspice,fo4_hd,$*)
+
+fo4_hd: $(fo4_hd_results) $(deck_inputs)
+	$(call deck_report,fo4_hd,fo4_hd,$(fo4_hd_figures),$(fo4_hd_corners))
+
+# tap ties from Magic's own extraction
+# signoff's extraction leaves the tap's VPB and VNB unconnected (see
+# signoff/pending), so this target stands in for the row tap_tie.
+tap_own_netlist := $(bench_build)/tap_own/magic/ovel_lv__tapvpwrvgnd_1.spice
+tap_own_results := $(bench_corners:%=$(bench_build)/tap_own/%/finished)
+
+$(tap_own_netlist): build/gds/ovel_lv__tapvpwrvgnd_1.gds benches/tap_extract.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	@cd $(@D) && GDS=$(abspath $<) $(MAGIC) $(abspath benches/tap_extract.tcl) > magic.log 2>&1 \
+		|| { grep -h '^error' magic.log >&2; exit 1; }
+
+$(tap_own_results): $(bench_build)/tap_own/%/finished: benches/tap.sp $(tap_own_netlist) $(bench_inputs)
+	$(call deck_ngspice,tap,$*,$(tap_own_netlist))
+
+tap_own: $(tap_own_results) $(deck_inputs)
+	$(call deck_report,tap_own,tap,vpb_ohms vnb_ohms tie_ohms,$(bench_corners))
+
+benches: model_load device_iv nand3_pullup_levels fo4_plan levels fo4 fo4_hd tap_own
+
+.PHONY: device_iv nand3_pullup_levels fo4_plan model_load levels levels_netlist fo4 fo4_hd tap_own benches
 
 .DEFAULT_GOAL := $(bench_default_goal)

@@ -32,14 +32,19 @@ library is not built yet says so.
        bound of 300 ns held nothing at tt and failed at ss.
      - One row for each corner, fo4_speedup_hd raised to 60 with an aim of
        150.
-     - Not yet built. Spec rows fo4_delay_typical, fo4_delay_slow and
-       fo4_speedup_hd stand in signoff/pending until bench fo4 exists.
+     - ``make fo4``, and bench fo4 in ``signoff run`` for spec rows
+       fo4_delay_typical and fo4_delay_slow. The extracted inv_1 gave 19.85 ns
+       at tt 25 C and 726 ns at ss -40 C.
    * - 3
      - serious
      - The hd inverter takes milliseconds a stage at ss -40 C, so its measure
        voids the whole FO4 run at the slow corner.
      - A separate bench fo4_hd, bound at the typical corner only.
-     - Not yet built.
+     - ``make fo4_hd``, and bench fo4_hd in ``signoff run`` for spec row
+       fo4_speedup_hd, which signoff runs at tt only. Run at ss -40 C with
+       ``signoff sim``, the hd measures fail as the bench's may_fail allows,
+       and the run ends without an ngspice error. tests/test_fo4_hd_hand.sh
+       compares the speedup and energy ratio with a hand calculation.
    * - 4
      - serious
      - The tap's ties sit where the logic cells have the opposite implant,
@@ -86,7 +91,11 @@ library is not built yet says so.
        with no devices.
      - Bound the tap's tie resistance and the fill's least port-to-port
        resistance instead.
-     - Not yet built.
+     - Bench tap for spec row tap_tie, which stays open with a tool: reason,
+       because signoff's extraction leaves the tap's VPB and VNB unconnected.
+       ``make tap_own`` stands in, with Magic's own extraction, and fails on
+       the planted fault tap_cut_ntap, which removes the n-tap. The fill row
+       is not yet built.
    * - 9
      - serious
      - A planted fault in a layout program never reached the GDS that LVS
