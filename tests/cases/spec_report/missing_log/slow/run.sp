@@ -1,0 +1,2 @@
+* demo at slow
+.end
