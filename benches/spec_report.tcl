@@ -91,7 +91,7 @@ proc past {value bounds} {
         || ([dict exists $bounds max] && $value > [dict get $bounds max])}
 }
 
-lassign {"" "" "" ""} limits bench figures corners
+lassign {"" "" "" "" yes} limits bench figures corners judge
 while {[string match -* [lindex $argv 0]]} {
     set argv [lassign $argv option value]
     switch -- $option {
@@ -99,14 +99,18 @@ while {[string match -* [lindex $argv 0]]} {
         -bench {set bench $value}
         -figures {set figures $value}
         -corners {set corners $value}
+        -judge {set judge $value}
         default {stop "unknown option $option"}
     }
 }
-if {[llength $argv] != 1 || $limits eq "" || $bench eq "" || $figures eq "" || $corners eq ""} {
-    stop "usage: tclsh spec_report.tcl -limits FILE -bench BENCH -figures NAMES -corners CORNERS RESULTS"
+if {[llength $argv] != 1 || $limits eq "" || $bench eq "" || $figures eq "" || $corners eq "" || $judge ni {yes no}} {
+    stop "usage: tclsh spec_report.tcl -limits FILE -bench BENCH -figures NAMES -corners CORNERS ?-judge yes|no? RESULTS"
 }
 set results [lindex $argv 0]
-set rows [read_rows $limits $bench]
+
+# Signoff judges the rows of its own benches.  A stand-in for a row that
+# signoff cannot judge is judged here.
+set rows [expr {$judge eq "yes" ? [read_rows $limits $bench] : {}}]
 foreach row $rows {
     if {[dict get $row figure] ni $figures} {
         stop "$limits: row [dict get $row name] bounds $bench.[dict get $row figure], which the report does not read"

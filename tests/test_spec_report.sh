@@ -36,5 +36,8 @@ expect spec_report/ngspice_error_voids 1 '^row gain: gain not measured at slow$'
 expect spec_report/missing_log 1 '^ngspice: slow: no log ngspice.out$' missing_log -corners "$both"
 expect spec_report/corner_not_run 1 '^row gain: demo.gain binds slow, which was not run$' pass -corners typical
 expect spec_report/unread_figure 2 'bounds demo.gain, which the report does not read' pass -corners "$both" -figures delay_ns
+expect spec_report/unjudged_past_max 0 '^typical +delay_ns +35\.01 +- +- +measured$' past_max -corners "$both" -judge no
+expect spec_report/unjudged_missing_figure 1 '^slow +gain +- +- +- +failed$' missing_figure -corners "$both" -judge no
+expect spec_report/judge_garbled 2 '^usage: ' pass -corners "$both" -judge maybe
 
 exit $failed
