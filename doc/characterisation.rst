@@ -136,6 +136,47 @@ Sign-off allows 5% on delay and transition and a factor of 1.35 on
 energy and capacitance. The input charge moves most at the heaviest loads,
 and pin capacitance is taken at the middle point.
 
+Benches of the specification
+----------------------------
+
+Sign-off runs three decks of the library on the extracted netlists. Bench
+fo4 is a chain of ovel_lv__inv_1, in which two stages shape the edge and
+the stage under test drives four inverters, each loaded by four more.
+Bench fo4_hd runs that chain and the same chain of the kit's
+sky130_fd_sc_hd__inv_1 side by side. Bench tap forces 1 uA through each of
+the tap's ties. ``make fo4``, ``make fo4_hd`` and ``make tap_own`` run the
+same decks outside sign-off and write benches/fo4.report,
+benches/fo4_hd.report and benches/tap_own.report.
+
+==============  ================================  =============  =============
+bench           figure                            tt_025C_0v50   ss_n40C_0v50
+==============  ================================  =============  =============
+fo4             FO4 delay of ovel_lv__inv_1       19.85 ns       726 ns
+fo4             fall, rise                        22.1, 17.6 ns  779, 673 ns
+fo4_hd          FO4 delay of sky130_fd_sc_hd      1903 ns        not measured
+fo4_hd          speedup                           95.9
+fo4_hd          stage energy, ovel_lv and hd      4.58, 2.22 fJ
+fo4_hd          energy ratio                      2.07
+==============  ================================  =============  =============
+
+The figures are those of ``make fo4`` and ``make fo4_hd``, and sign-off's
+run printed the same. The kit's inverter takes milliseconds a stage at ss
+-40 C, so fo4_hd binds the typical corner only. The energy of a stage is
+the charge drawn through the VPWR pin of the stage under test over one
+rise and one fall, less its leakage, times VDD. An ovel_lv__inv_1 stage
+takes twice the energy of the kit's because it switches twice the
+capacitance, 18.5 fF against 9.0 fF for four inputs and one output in the
+hand calculation of tests/test_fo4_hd_hand.sh. That test compares the
+speedup and the energy ratio with the hand figures, taken from the
+devices' effective currents and the stage's switched capacitance. It gave
+96.9 and 2.06.
+
+Sign-off's extraction of the tap leaves VPB and VNB unconnected, so bench
+tap reads its own 1 Gohm bleed resistors there. ``make tap_own`` runs the
+same deck on Magic's own extraction of the tap, in which the ties are
+zero-ohm resistors, and judges it against the specification's bound. It
+thus tells a tied well from an open one, and not the tie's resistance.
+
 Verilog
 -------
 
