@@ -1,35 +1,7 @@
-package require Tcl 8.6
-source [file join [file dirname [info script]] report.tcl]
+source [file join [file dirname [info script]] .. char cells.tcl]
 
-proc stop {message} {
-    puts stderr $message
-    exit 2
-}
-
-# The limits file is TOML, of which this reads only the [[corner]] names and
-# the [[spec]] tables with their one-line keys.
 proc read_rows {path bench} {
-    set tables {}
-    set current ""
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> kind]} {
-            if {$current ne ""} {
-                lappend tables $current
-            }
-            set current [dict create kind $kind]
-        } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            if {[regexp {^\[(.*)\]$} $value -> items]} {
-                set value [regexp -all -inline {[^",\s]+} $items]
-            } else {
-                regexp {^"(.*)"$} $value -> value
-            }
-            dict set current $key $value
-        }
-    }
-    if {$current ne ""} {
-        lappend tables $current
-    }
+    set tables [read_tables $path]
 
     set corners {}
     foreach table $tables {

@@ -20,7 +20,8 @@ proc options {arguments defaults} {
 }
 
 # The limits file is TOML, of which this reads only the arrays of tables
-# with their one-line keys, quotes stripped from strings.
+# with their one-line keys, quotes stripped from strings and a one-line
+# array of plain strings read as a list.
 proc read_tables {path} {
     if {![file exists $path]} {
         stop "no limits file $path"
@@ -35,7 +36,11 @@ proc read_tables {path} {
             }
             set current [dict create kind $kind]
         } elseif {$current ne "" && [regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
-            regexp {^"(.*)"$} $value -> value
+            if {[regexp {^\[(.*)\]$} $value -> items]} {
+                set value [regexp -all -inline {[^",\s]+} $items]
+            } else {
+                regexp {^"(.*)"$} $value -> value
+            }
             dict set current $key $value
         }
     }

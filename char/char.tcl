@@ -201,10 +201,10 @@ proc instance {instance name cell netlist nodes} {
     join $line
 }
 
-# Three inverters in a chain, each driving the next and three more, give
-# the FO4 delay of the middle one.  A zero-volt source in one load's input
-# gives the input capacitance as charge over swing.  Each edge has 10 us,
-# some twenty FO4 delays at the slow corner.
+# Three inverters in a chain, the first two each driving the next and
+# three more, give the FO4 delay of the middle one.  A zero-volt source in
+# one load's input gives the input capacitance as charge over swing.  Each
+# edge has 10 us, some fourteen FO4 delays at the slow corner.
 proc fo4_deck {cells corner models netlist} {
     set name ovel_lv__inv_1
     if {![dict exists $cells $name]} {

@@ -88,8 +88,8 @@ Table index
 
 The index values follow the corner's FO4 delay and ovel_lv__inv_1's input
 capacitance, both measured by the FO4 run, rounded to two significant
-figures. The FO4 run is a chain of three inverters, each driving the next
-and three more whose outputs are open.
+figures. The FO4 run is a chain of three inverters, the first two each
+driving the next and three more whose outputs are open.
 
 ==============  =========  ==================  ===========================  =====================================
 corner          FO4 delay  input capacitance   input slew index (ns)        output load index (pF)

@@ -219,7 +219,7 @@ compare() {
     value=$(figure "$report" "$name") || { echo "$name $value"; return 1; }
     awk -v value="$value" -v hand="$hand" -v tolerance="$tolerance" -v name="$name" 'BEGIN {
         ratio = value / hand
-        message = sprintf("%s %s against %s by hand, a factor of %.3f", name, value, hand, ratio)
+        message = sprintf("%s %s against %s from the hand calculation, a factor of %.3f", name, value, hand, ratio)
         if (value > 0 && ratio <= tolerance && ratio >= 1 / tolerance) {print message; exit 0}
         print message ", outside " tolerance; exit 1
     }'
