@@ -105,11 +105,13 @@ expect char/index_from_garbled_fo4 2 "^ovel_lv__inv_1 arc fo4 at $corner: input_
     tclsh char/char.tcl index -cells "$cases/cells" -corner $corner "$scratch/fo4_garbled"
 
 # Verilog: the middle entry, rise before fall
+# The case Liberty describes the same two cells as the level tests' case.
 verilog="$cases/verilog"
-expect verilog/middle_entry 0 '^        \(A -=> Y\) = \(111, 211\);$' tclsh char/verilog.tcl -cells "$verilog/cells" "$verilog/middle.lib"
-expect verilog/conditional_paths 0 '^        if \(~A\) \(B -=> Y\) = \(511, 611\);$' tclsh char/verilog.tcl -cells "$verilog/cells" "$verilog/middle.lib"
-expect_absent verilog/no_unconditional_beside_conditional '\(911|, 99[0-9]\)' tclsh char/verilog.tcl -cells "$verilog/cells" "$verilog/middle.lib"
-expect verilog/truncated_liberty 2 '^Liberty: ' tclsh char/verilog.tcl -cells "$verilog/cells" "$verilog/truncated.lib"
-expect verilog/missing_liberty 2 '^no Liberty file ' tclsh char/verilog.tcl -cells "$verilog/cells" "$scratch/none.lib"
+verilog_cells=$root/tests/cases/levels/cells
+expect verilog/middle_entry 0 '^        \(A -=> Y\) = \(111, 211\);$' tclsh char/verilog.tcl -cells "$verilog_cells" "$verilog/middle.lib"
+expect verilog/conditional_paths 0 '^        if \(~A\) \(B -=> Y\) = \(511, 611\);$' tclsh char/verilog.tcl -cells "$verilog_cells" "$verilog/middle.lib"
+expect_absent verilog/no_unconditional_beside_conditional '\(911|, 99[0-9]\)' tclsh char/verilog.tcl -cells "$verilog_cells" "$verilog/middle.lib"
+expect verilog/truncated_liberty 2 '^Liberty: ' tclsh char/verilog.tcl -cells "$verilog_cells" "$verilog/truncated.lib"
+expect verilog/missing_liberty 2 '^no Liberty file ' tclsh char/verilog.tcl -cells "$verilog_cells" "$scratch/none.lib"
 
 exit $failed
