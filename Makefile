@@ -5,7 +5,7 @@ BUILD := $(CURDIR)/build
 
 CELLS ?= $(notdir $(wildcard cells/*))
 JOBS ?= $(shell nproc)
-LAYOUT_SOURCES := layout/stdcell.tcl layout/build.tcl tech/ovel_lv_site.lef tech/tracks.tcl
+LAYOUT_SOURCES := layout/stdcell.tcl layout/build.tcl tech/ovel_lv_site.lef block/platform/make_tracks.tcl
 
 .PHONY: all layout lef views extract verilog check signoff test pending
 .SECONDEXPANSION:
@@ -60,6 +60,7 @@ test:
 	@tests/stage.sh check $(MAKE) --no-print-directory check
 	@tests/stage.sh build $(MAKE) --no-print-directory -j$(JOBS) layout lef
 	@tests/stage.sh characterisation $(MAKE) --no-print-directory -j$(JOBS) model_load lib verilog
+	@tests/stage.sh block $(MAKE) --no-print-directory -j$(JOBS) block block_function
 	@tests/stage.sh benches $(MAKE) --no-print-directory -j$(JOBS) benches
 	@tests/stage.sh signoff signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
@@ -67,3 +68,4 @@ test:
 
 include benches/benches.mk
 include char/char.mk
+include block/block.mk

@@ -35,12 +35,12 @@ proc stdcell::read_site {} {
 
 proc stdcell::read_tracks {layer} {
     variable root
-    foreach line [split [read_file [file join $root tech tracks.tcl]] \n] {
+    foreach line [split [read_file [file join $root block platform make_tracks.tcl]] \n] {
         if {[lindex $line 0] eq "make_tracks" && [lindex $line 1] eq $layer} {
             return [dict create {*}[lrange $line 2 end]]
         }
     }
-    error "tech/tracks.tcl: no tracks for $layer"
+    error "block/platform/make_tracks.tcl: no tracks for $layer"
 }
 
 proc stdcell::read_file {path} {

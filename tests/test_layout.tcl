@@ -73,7 +73,7 @@ if {[lsearch -glob $mirrored mirrored:*] >= 0 && [lsearch -glob $mirrored uprigh
 }
 
 # missing and garbled technology files
-expect_message layout/tracks_missing_layer {stdcell::read_tracks met9} "tech/tracks.tcl: no tracks for met9"
+expect_message layout/tracks_missing_layer {stdcell::read_tracks met9} "block/platform/make_tracks.tcl: no tracks for met9"
 set saved $stdcell::root
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] layout_test_[pid]]
 file mkdir [file join $scratch tech]

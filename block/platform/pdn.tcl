@@ -1,0 +1,16 @@
+# global connections
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPB$}
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VNB$}
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# rails on the cells' met1, straps on met4 and met5
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}
+add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -pitch {6.66} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {met4} -width {1.60} -pitch {27.14} -offset {13.57}
+add_pdn_stripe -grid {grid} -layer {met5} -width {1.60} -pitch {27.20} -offset {13.60}
+add_pdn_connect -grid {grid} -layers {met1 met4}
+add_pdn_connect -grid {grid} -layers {met4 met5}

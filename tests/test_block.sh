@@ -1,0 +1,101 @@
+#!/bin/bash
+root=$(cd "$(dirname "$0")/.." && pwd)
+cases=$root/tests/cases/block
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+kit_lef=$flow_home/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+failed=0
+
+# run a command and match its exit status and one line of its output
+expect() {
+    local name=$1 status=$2 pattern=$3 output actual
+    shift 3
+    output=$("$@" 2>&1)
+    actual=$?
+    if [ "$actual" -eq "$status" ] && grep -Eq -- "$pattern" <<< "$output"; then
+        echo "PASS $name"
+    else
+        echo "FAIL $name"
+        echo "  exit $actual: $(head -n 3 <<< "$output")"
+        failed=1
+    fi
+}
+
+lef() {
+    tclsh "$root/block/platform/lef.tcl" "$@"
+}
+
+# technology LEF
+lef tech "$cases/tech.lef" "$cases/site.lef" > "$scratch/tech.lef"
+order=$(grep -nE '^(SITE|LAYER|END LIBRARY)' "$scratch/tech.lef" | cut -d: -f2 | tr '\n' ',')
+expect block/tech_lef_order 0 '^SITE other,SITE ovel_lv_unit,LAYER nwell,LAYER pwell,LAYER li1,LAYER met1,END LIBRARY,$' echo "$order"
+expect block/tech_lef_keeps_kit 0 '^$' diff <(grep -vE 'ovel_lv_unit|well|^ *(CLASS|SYMMETRY|SIZE|TYPE MASTERSLICE|PROPERTY)|^$' "$scratch/tech.lef") \
+    <(grep -vE '^ *(CLASS|SIZE)|^$' "$cases/tech.lef")
+expect block/tech_lef_kit 0 '^LAYER nwell$' lef tech "$kit_lef" "$root/tech/ovel_lv_site.lef"
+expect block/tech_lef_missing_kit 2 '^no file ' lef tech "$scratch/none.lef" "$cases/site.lef"
+expect block/tech_lef_missing_site 2 '^no file ' lef tech "$cases/tech.lef" "$scratch/none.lef"
+expect block/tech_lef_site_without_size 2 'SITE ovel_lv_unit has no SIZE$' lef tech "$cases/tech.lef" "$cases/site_without_size.lef"
+expect block/tech_lef_site_without_end 2 'SITE ovel_lv_unit has no END$' lef tech "$cases/tech.lef" "$cases/site_without_end.lef"
+expect block/tech_lef_without_site 2 'not one SITE block$' lef tech "$cases/tech.lef" "$cases/site_without_site.lef"
+expect block/tech_lef_kit_has_nwell 2 'already has LAYER nwell$' lef tech "$cases/tech_with_nwell.lef" "$cases/site.lef"
+expect block/tech_lef_kit_has_site 2 'already has SITE ovel_lv_unit$' lef tech "$cases/tech_with_site.lef" "$cases/site.lef"
+expect block/tech_lef_kit_without_layer 2 'no LAYER$' lef tech "$cases/tech_without_layer.lef" "$cases/site.lef"
+expect block/tech_lef_kit_without_end 2 'no END LIBRARY$' lef tech "$cases/tech_without_end.lef" "$cases/site.lef"
+expect block/tech_lef_usage 2 '^usage: ' lef tech "$cases/tech.lef"
+
+# merged cell LEF
+lef cells "$cases/cell_one.lef" "$cases/cell_two.lef" > "$scratch/cells.lef"
+order=$(grep -nE '^(VERSION|MACRO|END)' "$scratch/cells.lef" | cut -d: -f2 | tr '\n' ',')
+expect block/cells_lef_order 0 '^VERSION 5.7 ;,MACRO case_one,END case_one,MACRO case_two,END case_two,END LIBRARY,$' echo "$order"
+expect block/cells_lef_without_macro 2 'cell_without_macro.lef: no MACRO$' lef cells "$cases/cell_one.lef" "$cases/cell_without_macro.lef"
+expect block/cells_lef_without_end 2 'MACRO case_one has no END$' lef cells "$cases/cell_without_end.lef"
+expect block/cells_lef_twice 2 'MACRO case_one given twice$' lef cells "$cases/cell_one.lef" "$cases/cell_one.lef"
+expect block/cells_lef_missing 2 '^no file ' lef cells "$scratch/none.lef"
+expect block/cells_lef_none 2 '^no cell LEF given$' lef cells
+
+# kit cell names in a platform built by the make rule from the committed
+# views, without GDS, which only the build makes
+platform=$scratch/platform/ovel_lv
+expect block/platform_built 0 '^$' make -s -C "$root" platform PLATFORM_DIR="$platform" \
+    PLATFORM_LEFS="$(cd "$root" && echo views/lef/*.lef)" PLATFORM_GDS= \
+    PLATFORM_LIB=views/lib/ovel_lv__tt_025C_0v50.lib
+expect block/platform_files 0 '^config.mk lef/ovel_lv.tlef lef/ovel_lv_merged.lef lib/ovel_lv__tt_025C_0v50.lib ' \
+    bash -c "cd '$platform' && echo config.mk lef/* lib/* make_tracks.tcl"
+expect block/platform_without_kit_names 0 '^$' "$root/block/platform/kit_names.sh" "$platform"
+cp -r "$platform" "$scratch/named"
+echo "export MIN_BUF_CELL_AND_PORTS = sky130_fd_sc_hs__buf_4 A X" >> "$scratch/named/config.mk"
+expect block/platform_kit_name_in_text 1 'sky130_fd_sc_ in .*/config.mk$' "$root/block/platform/kit_names.sh" "$scratch/named"
+rm -rf "$scratch/named"
+cp -r "$platform" "$scratch/named"
+printf '\0\6\6sky130_fd_sc_hd__inv_1\0' > "$scratch/named/gds/stray.gds"
+expect block/platform_kit_name_in_gds 1 'sky130_fd_sc_ in .*/stray.gds$' "$root/block/platform/kit_names.sh" "$scratch/named"
+mkdir -p "$scratch/empty"
+expect block/platform_empty 2 'holds no file$' "$root/block/platform/kit_names.sh" "$scratch/empty"
+expect block/platform_missing 2 'no platform folder' "$root/block/platform/kit_names.sh" "$scratch/none"
+
+# instance budget
+count() {
+    tclsh "$root/block/instances.tcl" "$@"
+}
+expect block/instances_at_limit 0 '^block central: 2000 instances \(1900 taps and fillers, 100 logic\), at most 2000$' count "$cases/instances_2000.json" 2000
+expect block/instances_past_limit 1 '2001 is past the limit of 2000$' count "$cases/instances_2001.json" 2000
+expect block/instances_garbled 2 'finish__design__instance__count is 65x$' count "$cases/instances_garbled.json" 2000
+expect block/instances_without_taps 2 'no finish__design__instance__count__class:tap_cell$' count "$cases/instances_without_taps.json" 2000
+expect block/instances_cut_short 2 'not JSON$' count "$cases/instances_cut_short.json" 2000
+expect block/instances_missing 2 'no report ' count "$scratch/none.json" 2000
+expect block/instances_usage 2 '^instances: usage: ' count "$cases/instances_2000.json"
+
+# function of the source netlist
+function=$root/block/central/function.sh
+view=$root/views/verilog/ovel_lv.v
+expect block/function_source 0 ': 65536 input pairs, 0 wrong$' "$function" "$root/block/central/compare8.v" "$view"
+mkdir -p "$scratch/planted"
+cp -r "$root/block" "$scratch/planted/"
+patch -s -d "$scratch/planted" -p1 < "$cases/compare8_ripple_skips_bit.patch"
+expect block/function_planted_ripple 1 ': 65536 input pairs, [1-9][0-9]* wrong$' "$function" "$scratch/planted/block/central/compare8.v" "$view"
+head -n 40 "$root/block/central/compare8.v" > "$scratch/cut.v"
+expect block/function_cut_short 2 'iverilog failed' "$function" "$scratch/cut.v" "$view"
+expect block/function_missing 2 'no file ' "$function" "$scratch/none.v" "$view"
+
+exit $failed
