@@ -83,8 +83,10 @@ must hold a 0.17 um contact square on a track crossing at every one of these
 offsets, in both mirror images, away from the tracks under the rails. In
 practice a pin holds a horizontal li1 bar on a track, at least 0.53 um long
 with its ends on the 0.01 um grid. The build stops on a pin that misses.
-The check takes rows to start on a multiple of 0.37 um, which the block
-platform must keep.
+The horizontal tracks fall where the check takes them only while rows start
+at a multiple of 0.37 um in y. In x, any start on the 0.01 um grid gives one
+of the 37 offsets. The central block's rows start at 4.32 um in x and
+6.66 um, eighteen tracks, in y (doc/block.rst).
 
 Layout procedures
 -----------------

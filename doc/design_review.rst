@@ -66,15 +66,28 @@ library is not built yet says so.
      - With only the central cells the flow stops with RSZ-0022, looks for a
        tie cell, and leaves n-well gaps under 1.27 um.
      - A structural netlist, DONT_BUFFER_PORTS, SKIP_REPAIR_TIE_FANOUT,
-       repair_design skipped, and the tap as filler.
-     - Not yet built.
+       repair_design skipped, and the tap as filler. The first run showed
+       that this was not enough. repair_timing in floorplan, timing-driven
+       global placement and clock tree synthesis also stop without a buffer
+       (RSZ-0022 and RSZ-0110), so the block skips them too, each with its
+       reason in block/central/config.mk.
+     - ``make test``: the block stage runs ``make block``, the flow from
+       block/central/compare8.v to the final GDS, 61 logic cells and 595
+       taps and fillers, and ``make block_function``, which runs all 65,536
+       input pairs through the routed netlist. Check routed in ``signoff
+       run`` passes on it: every row cell used as drawn, Magic and KLayout
+       DRC clean, and LVS matched on 371 devices (doc/block.rst).
    * - 6
      - serious
      - A platform derived from the high-speed one maps adders, latches and
        ties to hs cells and lacks the well layers.
      - A platform config written afresh, nwell and pwell masterslice layers,
        and a test that fails on sky130_fd_sc_ in the built platform.
-     - Not yet built.
+     - ``make test``: ``make platform`` ends with block/platform/kit_names.sh
+       on the built platform, and tests/test_block.sh builds a platform from
+       the committed views with the same rule, passes it, and fails copies
+       with sky130_fd_sc_ planted in config.mk and in a GDS. Check routed
+       passes on the block built on that platform.
    * - 7
      - serious
      - pfet_01v8_lvt at L = 0.35 um lets a NAND3 low output sit at 0.49 V at
@@ -129,8 +142,8 @@ library is not built yet says so.
        mirror images on pins at and one grid step past the limit, and
        tests/test_build.sh builds a cell whose pin is one grid step short.
        ``make layout`` applies the same check to every pin of the five
-       cells.
-       The routed block is not yet built.
+       cells. In the routed central block the router reached every pin,
+       and check routed passes in ``signoff run``.
    * - 13
      - minor
      - Twelve row cells in four flips give 576 junctions, more than the 500

@@ -1,6 +1,3 @@
-// Unsigned 8-bit comparison of a with b, from the central cells only.
-// Bit i gives g = a & ~b and x = a ^ b (nor2 and aoi21), and the greater
-// term ripples upward from bit 0 through one aoi21 and one inv_1 a bit.
 module compare8 (a, b, gt, eq, lt);
     input [7:0] a;
     input [7:0] b;
@@ -50,6 +47,7 @@ module compare8 (a, b, gt, eq, lt);
     ovel_lv__nor2_1 n6 (.A(a[6]), .B(b[6]), .Y(n[6]));
     ovel_lv__nor2_1 n7 (.A(a[7]), .B(b[7]), .Y(n[7]));
 
+    // An aoi21 on a, b and nor2(a, b) gives a ^ b without an xor cell.
     ovel_lv__aoi21_1 x0 (.A1(a[0]), .A2(b[0]), .B1(n[0]), .Y(x[0]));
     ovel_lv__aoi21_1 x1 (.A1(a[1]), .A2(b[1]), .B1(n[1]), .Y(x[1]));
     ovel_lv__aoi21_1 x2 (.A1(a[2]), .A2(b[2]), .B1(n[2]), .Y(x[2]));

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs every input pair of compare8 through a netlist on the library's
-# Verilog view, and fails on any wrong output or a run that did not finish.
 netlist=$1
 view=$2
 bench=$(dirname "$0")/compare8_bench.v

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Fails if any file under the platform folder names a kit cell.
 folder=$1
 if [ -z "$folder" ] || [ ! -d "$folder" ]; then
     echo "kit_names: no platform folder ${folder:-given}" >&2

@@ -1,0 +1,131 @@
+Routed block
+============
+
+The library is placed and routed as a block of OpenROAD flow scripts on a
+platform of its own, and ``signoff`` judges the result in its check routed:
+the block must use every row cell as now drawn and pass DRC and LVS.
+
+Platform
+--------
+
+``make platform`` builds the platform in build/platform/ovel_lv from the
+sources in block/platform/ and the built views. Nothing of it is committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Built file
+     - Source
+   * - config.mk
+     - block/platform/config.mk, written for this library
+   * - lef/ovel_lv.tlef
+     - the kit's sky130_fd_sc_hs.tlef from the flow's sky130hs platform,
+       with the site of tech/ovel_lv_site.lef and nwell and pwell
+       masterslice layers for the VPB and VNB pins, by
+       block/platform/lef.tcl
+   * - lef/ovel_lv_merged.lef
+     - the cells' LEF views under one header, by block/platform/lef.tcl
+   * - lib/ovel_lv__tt_025C_0v50.lib
+     - the typical Liberty
+   * - gds/
+     - the cells' GDS
+   * - pdn.tcl, tapcell.tcl, make_tracks.tcl
+     - block/platform/
+   * - setRC.tcl, rcx_patterns.rules
+     - the sky130hs platform
+   * - ovel_lv.lyt, ovel_lv.lyp
+     - the sky130hd platform's KLayout technology, renamed
+
+The KLayout technology comes from the hd platform. The hs platform's file
+names its LEF and DEF options in a form that KLayout 0.30 no longer reads, so
+the merged GDS carried the routing on unnamed layers (met1 on 5/0), and
+signoff's LVS of the block found its ports unconnected.
+
+The platform names no kit cell. It has no adder, latch or clock-gate map.
+Its tap is ovel_lv__tapvpwrvgnd_1, placed every 14 um in each row by
+tapcell.tcl. Its buffer and ABC driver are ovel_lv__buf_2, its tie
+ovel_lv__conb_1 and its filler ovel_lv__fill_1, none of which is drawn yet.
+The last step of ``make platform`` is block/platform/kit_names.sh, which
+fails the build if any file of the platform, GDS included, holds the string
+sky130_fd_sc_. The power grid puts the rails on the cells' met1 and straps
+on met4 and met5, and the tracks are those of the cell template
+(doc/cell_template.rst).
+
+Central block
+-------------
+
+The first block, compare8, compares two unsigned 8-bit numbers and drives
+three outputs, gt, eq and lt. It is the structural netlist
+block/central/compare8.v, drawn from the four central logic cells only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Cells
+   * - each bit
+     - inv_1 on a, nor2_1 for a & ~b, nor2_1 and aoi21_1 for a ^ b, and
+       inv_1 for a == b on bits 1 to 7
+   * - greater ripple
+     - one aoi21_1 and one inv_1 for each of bits 1 to 7, from bit 0 upward
+   * - equality
+     - four nor2_1, one nand3_1, one inv_1 and one nor2_1
+   * - less
+     - one nor2_1 on gt and eq
+
+block/central/compare8.sdc times the ports against a virtual clock of
+2000 ns with 200 ns of input and output delay, on the typical Liberty. The
+settings of block/central/config.mk each carry their reason. Until buf_2,
+conb_1 and fill_1 are drawn, the block skips every step that would insert a
+buffer or a tie. These are buffer_ports, repair_tie_fanout, repair_timing
+in floorplan and after clock tree and global route, repair_design in resize
+and after global route, and timing-driven global placement. It also skips
+clock tree synthesis, because the clock is virtual. The one-site tap is the
+filler, so that every gap in a row keeps the n-well whole.
+
+``make block`` runs the flow from the netlist to the final GDS in
+build/block/ and prints the instance count, which must stay at most 2,000.
+``make block_function`` runs all 65,536 input pairs through the routed
+netlist on the library's Verilog view.
+
+Results
+-------
+
+These figures are from ``make block`` in ``.ci/run`` on a clean clone of
+main pinned to two cores with taskset, and from the flow's reports in
+build/block/reports/ovel_lv/central/base/. A run on eight cores gave the same
+block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - block stage of ``make test``, platform and flow
+     - 34 s on two cores, 26 s on eight
+   * - logic cells
+     - 61 (23 inv_1, 22 nor2_1, 15 aoi21_1, 1 nand3_1)
+   * - taps and fillers
+     - 595
+   * - die
+     - 50.92 by 50.92 um
+   * - core
+     - 12 rows of 88 sites, 1687.9 um\ :sup:`2`
+   * - logic area
+     - 736.9 um\ :sup:`2`, 44% of the core
+   * - longest path at tt 25 C
+     - 356.1 ns, a[1] to lt through 17 cells
+   * - worst setup slack at tt 25 C
+     - 1243.9 ns
+   * - signoff check routed
+     - every row cell used as drawn, Magic and KLayout DRC clean, LVS
+       371 devices matched
+   * - detailed route and the flow's antenna check
+     - 0 violations
+   * - every input pair on the routed netlist
+     - 0 wrong of 65,536
+
+The flow times the block at the typical corner only.

@@ -19,9 +19,9 @@ Fingers are 0.42 um wide, nfet_01v8_lvt at L = 0.35 um and pfet_01v8_lvt at L = 
 | command | what it does |
 |---|---|
 | `make` | builds the library: the layout (build/mag, build/gds), LEF (build/views/lef), Liberty at both corners (build/views/lib) and Verilog (build/views/verilog) of every cell |
-| `make test` | runs the project's tests, builds the library, runs the whole sign-off and prints signoff/pending |
+| `make test` | runs the project's tests, builds the library, routes the central block, runs the whole sign-off and prints signoff/pending |
 
-Other targets are `make layout CELLS="..."`, `make lef`, `make extract` (the netlists of `signoff extract`), `make lib` (the characteriser, doc/characterisation.rst), `make verilog`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures, `make fo4` and `make fo4_hd`, the FO4 stage of the extracted inv_1 alone and beside the kit's sky130_fd_sc_hd__inv_1, and `make tap_own`, the tap's ties in Magic's own extraction) and `make signoff`.
+Other targets are `make layout CELLS="..."`, `make lef`, `make extract` (the netlists of `signoff extract`), `make lib` (the characteriser, doc/characterisation.rst), `make verilog`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures, `make fo4` and `make fo4_hd`, the FO4 stage of the extracted inv_1 alone and beside the kit's sky130_fd_sc_hd__inv_1, and `make tap_own`, the tap's ties in Magic's own extraction), `make platform`, `make block` and `make block_function` (the library's OpenROAD platform and the routed block of doc/block.rst) and `make signoff`.
 
 ## Sign-off
 
@@ -37,6 +37,8 @@ signoff/ovel_lv.limits.toml is the specification's part of the configuration. It
 | Magic 8.3 | layout, LEF |
 | Netgen, KLayout | used by `signoff` for LVS and DRC |
 | ngspice 45 | characterisation and benches |
+| OpenROAD flow scripts in `$FLOW_HOME` (default /opt/orfs/flow), with OpenROAD, Yosys and KLayout | the routed block |
+| Icarus Verilog | the routed block's function |
 | signoff | the sign-off |
 | GNU make, bash, Tcl 8.6 | build and tests |
 
@@ -49,9 +51,10 @@ signoff/ovel_lv.limits.toml is the specification's part of the configuration. It
 | cells/CELL/ | layout program CELL.tcl, schematic CELL.cdl, cell description cell.tcl |
 | layout/ | shared Magic procedures and the build and LEF drivers |
 | char/ | the characteriser and the Liberty and Verilog writers |
-| tech/ | site LEF and routing tracks |
+| tech/ | site LEF |
+| block/ | the OpenROAD platform's sources in block/platform, the central block in block/central, and their make rules |
 | views/ | committed LEF, Liberty and Verilog views, equal to the built ones |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | the project's tests, with its own inputs in tests/cases, others' in tests/fixtures and the planted faults of sign-off in tests/faults |
-| doc/ | cell template, characterisation, sizing study and design review |
+| doc/ | cell template, characterisation, routed block, sizing study and design review |
