@@ -4,7 +4,7 @@ HIGH_DENSITY := $(FLOW_HOME)/platforms/sky130hd
 PLATFORM_DIR ?= $(BUILD)/platform/ovel_lv
 PLATFORM_LEFS ?= $(CELLS:%=build/views/lef/%.lef)
 PLATFORM_GDS ?= $(CELLS:%=build/gds/%.gds)
-PLATFORM_LIB ?= build/views/lib/ovel_lv__tt_025C_0v50.lib
+PLATFORM_LIB ?= $(char_views)
 PLATFORM_SOURCES := $(addprefix block/platform/,config.mk pdn.tcl tapcell.tcl make_tracks.tcl lef.tcl kit_names.sh) tech/ovel_lv_site.lef
 BLOCK_RESULTS := $(BUILD)/block/results/ovel_lv/central/base
 INSTANCE_LIMIT := 2000

@@ -26,8 +26,8 @@ sources in block/platform/ and the built views. Nothing of it is committed.
        block/platform/lef.tcl
    * - lef/ovel_lv_merged.lef
      - the cells' LEF views under one header, by block/platform/lef.tcl
-   * - lib/ovel_lv__tt_025C_0v50.lib
-     - the typical Liberty
+   * - lib/
+     - the Liberty of both corners
    * - gds/
      - the cells' GDS
    * - pdn.tcl, tapcell.tcl, make_tracks.tcl
@@ -75,8 +75,8 @@ block/central/compare8.v, drawn from the four central logic cells only.
    * - less
      - one nor2_1 on gt and eq
 
-block/central/compare8.sdc times the ports against a virtual clock of
-2000 ns with 200 ns of input and output delay, on the typical Liberty. The
+block/central/compare8.sdc times the ports against a virtual clock, and the
+flow times every step at both corners. The slow corner sets the period. The
 settings of block/central/config.mk each carry their reason. Until buf_2,
 conb_1 and fill_1 are drawn, the block skips every step that would insert a
 buffer or a tie. These are buffer_ports, repair_tie_fanout, repair_timing
@@ -116,10 +116,12 @@ block.
      - 12 rows of 88 sites, 1687.9 um\ :sup:`2`
    * - logic area
      - 736.9 um\ :sup:`2`, 44% of the core
-   * - longest path at tt 25 C
-     - 356.1 ns, a[1] to lt through 17 cells
-   * - worst setup slack at tt 25 C
-     - 1243.9 ns
+   * - longest path, at ss -40 C
+     - 22.35 us, a[1] to lt through 17 cells
+   * - worst setup slack, at ss -40 C
+     - 652 ns against the 25 us clock
+   * - shortest path, at tt 25 C
+     - 32.7 ns, b[7] to gt
    * - signoff check routed
      - every row cell used as drawn, Magic and KLayout DRC clean, LVS
        371 devices matched
@@ -128,4 +130,5 @@ block.
    * - every input pair on the routed netlist
      - 0 wrong of 65,536
 
-The flow times the block at the typical corner only.
+The flow reports only the worst path over both corners, so the typical
+corner's longest path is not in its report.

@@ -59,8 +59,8 @@ expect block/cells_lef_none 2 '^no cell LEF given$' lef cells
 platform=$scratch/platform/ovel_lv
 expect block/platform_built 0 '^$' make -s -C "$root" platform PLATFORM_DIR="$platform" \
     PLATFORM_LEFS="$(cd "$root" && echo views/lef/*.lef)" PLATFORM_GDS= \
-    PLATFORM_LIB=views/lib/ovel_lv__tt_025C_0v50.lib
-expect block/platform_files 0 '^config.mk lef/ovel_lv.tlef lef/ovel_lv_merged.lef lib/ovel_lv__tt_025C_0v50.lib ' \
+    PLATFORM_LIB="views/lib/ovel_lv__tt_025C_0v50.lib views/lib/ovel_lv__ss_n40C_0v50.lib"
+expect block/platform_files 0 '^config.mk lef/ovel_lv.tlef lef/ovel_lv_merged.lef lib/ovel_lv__ss_n40C_0v50.lib lib/ovel_lv__tt_025C_0v50.lib ' \
     bash -c "cd '$platform' && echo config.mk lef/* lib/* make_tracks.tcl"
 expect block/platform_without_kit_names 0 '^$' "$root/block/platform/kit_names.sh" "$platform"
 cp -r "$platform" "$scratch/named"

@@ -4,6 +4,10 @@ export PROCESS = 130
 export TECH_LEF = $(PLATFORM_DIR)/lef/ovel_lv.tlef
 export SC_LEF = $(PLATFORM_DIR)/lef/ovel_lv_merged.lef
 export LIB_FILES = $(PLATFORM_DIR)/lib/ovel_lv__tt_025C_0v50.lib $(ADDITIONAL_LIBS)
+# the flow times every step at both corners of the Liberty
+export CORNERS = typical slow
+export TYPICAL_LIB_FILES = $(PLATFORM_DIR)/lib/ovel_lv__tt_025C_0v50.lib $(ADDITIONAL_LIBS)
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/ovel_lv__ss_n40C_0v50.lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(wildcard $(PLATFORM_DIR)/gds/*.gds) $(ADDITIONAL_GDS)
 export DONT_USE_CELLS +=
 
