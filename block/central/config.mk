@@ -6,9 +6,12 @@ export PLATFORM = ovel_lv
 export SYNTH_NETLIST_FILES = $(DESIGN_HOME)/central/compare8.v
 export SDC_FILE = $(DESIGN_HOME)/central/compare8.sdc
 
+# room for the router between the cells, and the taps fill what is left
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
+# a ring for the ports' met2 and met3 wires outside the rows
 export CORE_MARGIN = 4
+# global placement's target must stand above the core utilization
 export PLACE_DENSITY = 0.55
 
 # buffer_ports would need a buffer, and the library has none yet
@@ -20,8 +23,9 @@ export PRE_FLOORPLAN_TCL = $(DESIGN_HOME)/central/skip_repair.tcl
 export PRE_RESIZE_TCL = $(DESIGN_HOME)/central/skip_repair.tcl
 # the clock is virtual, and clock tree synthesis looks for a buffer first
 export PRE_CTS_TCL = $(DESIGN_HOME)/central/skip_clock_tree.tcl
-# the same two repairs after clock tree and global route
+# repair_timing after the clock tree needs a buffer
 export SKIP_CTS_REPAIR_TIMING = 1
+# so do repair_design and repair_timing after global route
 export SKIP_INCREMENTAL_REPAIR = 1
 # the one-site tap fills every gap, so that no row leaves an n-well gap under the 1.27 um spacing
 export FILL_CELLS = ovel_lv__tapvpwrvgnd_1
