@@ -49,8 +49,7 @@ ovel_lv__conb_1 and its filler ovel_lv__fill_1, none of which is drawn yet.
 The last step of ``make platform`` is block/platform/kit_names.sh, which
 fails the build if any file of the platform, GDS included, holds the string
 sky130_fd_sc_. The power grid puts the rails on the cells' met1 and straps
-on met4 and met5, and the tracks are those of the cell template
-(doc/cell_template.rst).
+on met4 and met5, and the tracks follow Cell template, section Pins.
 
 Central block
 -------------
@@ -104,8 +103,9 @@ block.
 
    * - Figure
      - Value
-   * - block stage of ``make test``, platform and flow
-     - 34 s on two cores, 26 s on eight
+   * - block stage of ``make test``, with the platform, the flow and the
+       function run
+     - 26 s
    * - logic cells
      - 61 (23 inv_1, 22 nor2_1, 15 aoi21_1, 1 nand3_1)
    * - taps and fillers

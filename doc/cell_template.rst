@@ -86,7 +86,7 @@ with its ends on the 0.01 um grid. The build stops on a pin that misses.
 The horizontal tracks fall where the check takes them only while rows start
 at a multiple of 0.37 um in y. In x, any start on the 0.01 um grid gives one
 of the 37 offsets. The central block's rows start at 4.32 um in x and
-6.66 um, eighteen tracks, in y (doc/block.rst).
+6.66 um, eighteen tracks, in y (Routed block, section Results).
 
 Layout procedures
 -----------------

@@ -76,7 +76,8 @@ library is not built yet says so.
        taps and fillers, and ``make block_function``, which runs all 65,536
        input pairs through the routed netlist. Check routed in ``signoff
        run`` passes on it: every row cell used as drawn, Magic and KLayout
-       DRC clean, and LVS matched on 371 devices (doc/block.rst).
+       DRC clean, and LVS matched on 371 devices (Routed block, section
+       Results).
    * - 6
      - serious
      - A platform derived from the high-speed one maps adders, latches and

@@ -12,7 +12,7 @@ ovel_lv is a static CMOS standard-cell library for SKY130 that runs from a 0.5 V
 | ovel_lv__aoi21_1 | Y = !((A1 & A2) \| B1) | 9 | n 2 chains of A1, A2 and 1 of B1; p chains A1, B1 and A2, B1 |
 | ovel_lv__tapvpwrvgnd_1 | well and substrate tie | 1 | |
 
-Fingers are 0.42 um wide, nfet_01v8_lvt at L = 0.35 um and pfet_01v8_lvt at L = 0.6 um. Every cell has the supply ports VPWR, VGND, VPB and VNB. doc/sizing_study.rst gives the reasons for the sizes, the output levels and the areas beside the kit's high-speed cells.
+Fingers are 0.42 um wide, nfet_01v8_lvt at L = 0.35 um and pfet_01v8_lvt at L = 0.6 um. Every cell has the supply ports VPWR, VGND, VPB and VNB. The sizing study gives the reasons for the sizes, the output levels and the areas beside the kit's high-speed cells.
 
 ## Commands
 
@@ -21,7 +21,7 @@ Fingers are 0.42 um wide, nfet_01v8_lvt at L = 0.35 um and pfet_01v8_lvt at L = 
 | `make` | builds the library: the layout (build/mag, build/gds), LEF (build/views/lef), Liberty at both corners (build/views/lib) and Verilog (build/views/verilog) of every cell |
 | `make test` | runs the project's tests, builds the library, routes the central block, runs the whole sign-off and prints signoff/pending |
 
-Other targets are `make layout CELLS="..."`, `make lef`, `make extract` (the netlists of `signoff extract`), `make lib` (the characteriser, doc/characterisation.rst), `make verilog`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures, `make fo4` and `make fo4_hd`, the FO4 stage of the extracted inv_1 alone and beside the kit's sky130_fd_sc_hd__inv_1, and `make tap_own`, the tap's ties in Magic's own extraction), `make platform`, `make block` and `make block_function` (the library's OpenROAD platform and the routed block of doc/block.rst) and `make signoff`.
+Other targets are `make layout CELLS="..."`, `make lef`, `make extract` (the netlists of `signoff extract`), `make lib` (the characteriser, described in Characterisation), `make verilog`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures, `make fo4` and `make fo4_hd`, the FO4 stage of the extracted inv_1 alone and beside the kit's sky130_fd_sc_hd__inv_1, and `make tap_own`, the tap's ties in Magic's own extraction), `make platform`, `make block` and `make block_function` (the library's OpenROAD platform and the routed block, described in Routed block) and `make signoff`.
 
 ## Sign-off
 
