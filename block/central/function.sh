@@ -11,7 +11,7 @@ done
 
 run=$(mktemp -d)
 trap 'rm -rf "$run"' EXIT
-if ! iverilog -o "$run/bench" "$bench" "$netlist" "$view" > "$run/compile" 2>&1; then
+if ! iverilog -gspecify -o "$run/bench" "$bench" "$netlist" "$view" > "$run/compile" 2>&1; then
     cat "$run/compile" >&2
     echo "function: iverilog failed on $netlist" >&2
     exit 2
