@@ -43,8 +43,9 @@ the merged GDS carried the routing on unnamed layers (met1 on 5/0), and
 signoff's LVS of the block found its ports unconnected.
 
 The platform names no kit cell. It has no adder, latch or clock-gate map.
-Its tap is ovel_lv__tapvpwrvgnd_1, placed every 14 um in each row by
-tapcell.tcl. Its buffer and ABC driver are ovel_lv__buf_2, its tie
+Its tap is ovel_lv__tapvpwrvgnd_1, which tapcell.tcl places at a distance
+of 14 um in a checkerboard. In the central block every other row holds taps
+13.92 um apart, and the rows between hold them at the midpoints. Its buffer and ABC driver are ovel_lv__buf_2, its tie
 ovel_lv__conb_1 and its filler ovel_lv__fill_1, none of which is drawn yet.
 The last step of ``make platform`` is block/platform/kit_names.sh, which
 fails the build if any file of the platform, GDS included, holds the string
@@ -77,8 +78,8 @@ block/central/compare8.v, drawn from the four central logic cells only.
 block/central/compare8.sdc times the ports against a virtual clock, and the
 flow times every step at both corners. The slow corner sets the period. The
 settings of block/central/config.mk each carry their reason. Until buf_2,
-conb_1 and fill_1 are drawn, the block skips every step that would insert a
-buffer or a tie. These are buffer_ports, repair_tie_fanout, repair_timing
+conb_1 and fill_1 are drawn, the block skips every step that needs a buffer
+or a tie. These are buffer_ports, repair_tie_fanout, repair_timing
 in floorplan and after clock tree and global route, repair_design in resize
 and after global route, and timing-driven global placement. It also skips
 clock tree synthesis, because the clock is virtual. The one-site tap is the
