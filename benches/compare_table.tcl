@@ -45,13 +45,18 @@ proc decimal_places {text} {
 }
 
 # A figure passes within the tolerance, or when it rounds to the table's
-# printed value, since the table prints some figures with one digit.
-proc passes {table measured} {
+# printed value, since the table prints some figures with one or two
+# digits. The second kind is reported as such, because it may lie past the
+# tolerance.
+proc judge {table measured} {
     if {abs($measured - $table) <= $::tolerance * abs($table)} {
-        return 1
+        return pass
     }
     set places [decimal_places $table]
-    expr {[format %.*f $places $measured] eq [format %.*f $places $table]}
+    if {[format %.*f $places $measured] eq [format %.*f $places $table]} {
+        return "pass at the printed digits"
+    }
+    return miss
 }
 
 # A miss listed in the pending file as bench:NAME:KEY, where KEY joins the
@@ -129,6 +134,7 @@ foreach folder [lsort [glob -nocomplain -type d -directory $results *]] {
 # compare
 set lines [list [concat $key_columns table measured difference verdict]]
 set counts [dict create pass 0 miss 0 missing 0 "not a number" 0 duplicate 0]
+set rounded 0
 set unlisted 0
 set stale 0
 foreach row $table {
@@ -146,14 +152,19 @@ foreach row $table {
         } elseif {![is_number $shown]} {
             set verdict "not a number"
         } else {
-            set verdict [expr {[passes $value $shown] ? "pass" : "miss"}]
+            set verdict [judge $value $shown]
             if {$value != 0} {
                 set difference [format %+.2f%% [expr {100.0 * ($shown - $value) / $value}]]
             }
             set shown [format %.4g $shown]
         }
     }
-    dict incr counts $verdict
+    if {$verdict eq "pass at the printed digits"} {
+        dict incr counts pass
+        incr rounded
+    } else {
+        dict incr counts $verdict
+    }
     set is_listed [expr {$pending_key in $listed}]
     if {$verdict eq "miss"} {
         if {$is_listed} {
@@ -161,8 +172,8 @@ foreach row $table {
         } else {
             incr unlisted
         }
-    } elseif {$verdict eq "pass" && $is_listed} {
-        set verdict "pass, but listed in signoff/pending"
+    } elseif {[string match pass* $verdict] && $is_listed} {
+        set verdict "$verdict, but listed in signoff/pending"
         incr stale
     }
     lappend lines [concat [lmap column $key_columns {dict get $row $column}] \
@@ -181,7 +192,7 @@ foreach message $unreadable {
 set total [llength $table]
 set misses [dict get $counts miss]
 set failed [expr {$total - [dict get $counts pass] - $misses + [llength $unreadable]}]
-puts "$total figures, [dict get $counts pass] pass, $misses miss ([expr {$misses - $unlisted}] listed), $failed missing or unreadable, [llength $errors] ngspice errors"
+puts "$total figures, [dict get $counts pass] pass ($rounded at the printed digits), $misses miss ([expr {$misses - $unlisted}] listed), $failed missing or unreadable, [llength $errors] ngspice errors"
 if {$failed > 0 || [llength $errors] > 0 || $unlisted > 0 || $stale > 0} {
     exit 1
 }

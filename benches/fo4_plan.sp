@@ -1,4 +1,4 @@
-ovel_lv FO4 chains of four inverter sizings
+ovel_lv FO4 chains of seven inverter sizings
 
 .include corner.spice
 
@@ -65,14 +65,17 @@ vdd vdd 0 0.5
 vin in 0 pulse(0 0.5 1n 1n 1n 1u 2u)
 
 x1 in vdd 0 chain_p1 pullup=0.35
-x2 in vdd 0 chain_p1 pullup=0.50
-x3 in vdd 0 chain_p2 pullup=0.60
-x4 in vdd 0 chain_p2 pullup=0.75
+x2 in vdd 0 chain_p1 pullup=0.45
+x3 in vdd 0 chain_p2 pullup=0.45
+x4 in vdd 0 chain_p1 pullup=0.50
+x5 in vdd 0 chain_p1 pullup=0.60
+x6 in vdd 0 chain_p2 pullup=0.60
+x7 in vdd 0 chain_p2 pullup=0.75
 
 .control
 * entry k gives the pull-up fingers of chain xk
-set fingers = ( 1 1 2 2 )
-set rows = ( 1 2 3 4 )
+set fingers = ( 1 1 2 1 1 2 2 )
+set rows = ( 1 2 3 4 5 6 7 )
 
 * The make target gives step for each corner. The pulse lasts 2000 steps so
 * that the slowest chain settles.

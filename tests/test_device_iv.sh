@@ -19,7 +19,11 @@ expect() {
 
 table=$cases/table.csv
 
-expect compare/inside_tolerance 0 '^3 figures, 3 pass, 0 miss \(0 listed\), 0 missing or unreadable, 0 ngspice errors$' \
+expect compare/inside_tolerance 0 '^3 figures, 3 pass \(1 at the printed digits\), 0 miss \(0 listed\), 0 missing or unreadable, 0 ngspice errors$' \
+    "$table" "$cases/inside_tolerance"
+expect compare/just_inside_tolerance 0 'on_current +tt_025C_0v50 +489 +498.7 +\+1\.98% +pass$' \
+    "$table" "$cases/inside_tolerance"
+expect compare/at_the_printed_digits 0 'off_current +tt_025C_0v50 +0.5 +0.54 +\+8\.00% +pass at the printed digits$' \
     "$table" "$cases/inside_tolerance"
 expect compare/past_tolerance_above 1 'on_current +tt_025C_0v50 +489 +498.8 +\+2\.00% +miss$' \
     "$table" "$cases/past_tolerance_above"
@@ -41,6 +45,8 @@ expect compare/miss_listed_under_other_bench 1 'on_current +tt_025C_0v50 +489 +4
     -pending "$cases/pending_other_bench" -name device_iv "$table" "$cases/past_tolerance_above"
 expect compare/listed_but_passes 1 'on_current +tt_025C_0v50 +489 +[0-9.]+ +[-+][0-9.]+% +pass, but listed in signoff/pending$' \
     -pending "$cases/pending_miss" -name device_iv "$table" "$cases/inside_tolerance"
+expect compare/listed_but_passes_at_the_printed_digits 1 'off_current +tt_025C_0v50 +0.5 +0.54 +\+8\.00% +pass at the printed digits, but listed in signoff/pending$' \
+    -pending "$cases/pending_rounded" -name device_iv "$table" "$cases/inside_tolerance"
 expect compare/missing_figure_listed 1 'on_current +ss_n40C_0v50 +42.6 +- +- +missing$' \
     -pending "$cases/pending_missing" -name device_iv "$table" "$cases/missing_figure"
 expect compare/pending_without_name 2 'usage' -pending "$cases/pending_miss" "$table" "$cases/inside_tolerance"

@@ -21,7 +21,22 @@ Fingers are 0.42 um wide, nfet_01v8_lvt at L = 0.35 um and pfet_01v8_lvt at L = 
 | `make` | builds the library: the layout (build/mag, build/gds), LEF (build/views/lef), Liberty at both corners (build/views/lib) and Verilog (build/views/verilog) of every cell |
 | `make test` | runs the project's tests, builds the library, routes the central block, runs the whole sign-off and prints signoff/pending |
 
-Other targets are `make layout CELLS="..."`, `make lef`, `make extract` (the netlists of `signoff extract`), `make lib` (the characteriser, described in Characterisation), `make verilog`, `make views` (copies the built views over the committed ones in views/ after a deliberate change), `make check` (the tests alone), `make benches` (the ngspice benches, among them `make levels`, the static output level of every logic cell at the kit's five sections and three temperatures, `make fo4` and `make fo4_hd`, the FO4 stage of the extracted inv_1 alone and beside the kit's sky130_fd_sc_hd__inv_1, and `make tap_own`, the tap's ties in Magic's own extraction), `make platform`, `make block` and `make block_function` (the library's OpenROAD platform and the routed block, described in Routed block) and `make signoff`.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout CELLS="..."`, `make lef`, `make lib`, `make verilog` | one step of the build, where `make lib` is the characteriser described in Characterisation |
+| `make extract` | the extracted netlists of `signoff extract` |
+| `make views` | copies the built views over the committed ones in views/ after a deliberate change |
+| `make check` | the tests alone |
+| `make benches` | every ngspice bench below |
+| `make model_load` | the time ngspice takes to load the kit's combined model library |
+| `make device_iv`, `make nand3_pullup_levels`, `make fo4_plan` | the kit's devices at the schematic level against the tables of the ovel_lv architecture, section Devices and corners |
+| `make levels` | the static output level of every logic cell at the kit's five sections and three temperatures |
+| `make fo4`, `make fo4_hd` | the FO4 stage of the extracted inv_1, alone and beside the kit's sky130_fd_sc_hd__inv_1 |
+| `make tap_own` | the tap's ties in Magic's own extraction |
+| `make platform`, `make block`, `make block_function` | the library's OpenROAD platform and the routed block, described in Routed block |
+| `make signoff` | the whole sign-off |
 
 ## Sign-off
 
