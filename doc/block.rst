@@ -45,11 +45,12 @@ signoff's LVS of the block found its ports unconnected.
 The platform names no kit cell. It has no adder, latch or clock-gate map.
 Its tap is ovel_lv__tapvpwrvgnd_1, which tapcell.tcl places at a distance
 of 14 um in a checkerboard. In the central block every other row holds taps
-13.92 um apart, and the rows between hold them at the midpoints. Its buffer and ABC driver are ovel_lv__buf_2, its tie
-ovel_lv__conb_1 and its filler ovel_lv__fill_1, none of which is drawn yet.
+13.92 um apart, and the rows between hold them at the midpoints. Its buffer
+and ABC driver are ovel_lv__buf_2, its tie ovel_lv__conb_1 and its filler
+ovel_lv__fill_1, none of which is drawn yet.
 The last step of ``make platform`` is block/platform/kit_names.sh, which
 fails the build if any file of the platform, GDS included, holds the string
-sky130_fd_sc_. The power grid puts the rails on the cells' met1 and straps
+``sky130_fd_sc_``. The power grid puts the rails on the cells' met1 and straps
 on met4 and met5, and the tracks follow Cell template, section Pins.
 
 Central block

@@ -1,10 +1,14 @@
 Design review
 =============
 
-The design review of the architecture found the faults below before any
-cell was drawn, and each finding changed the plan. This table keeps the
-findings with the run or test that covers each. A row whose part of the
-library is not built yet says so.
+The design review read the ovel_lv architecture in three rounds. The first
+round came before any cell was drawn (rows 1 to 13). The second came after
+the first landing, when the plan set the pull-up length for each cell
+instead of the library (rows 14 to 18). The third came when the plan grew
+from four logic cells to twelve and from a structural block to RTL (rows 19
+to 23). Each finding changed the plan. This table keeps the findings with
+the run or test that covers each. A row whose part of the library is not
+built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +87,11 @@ library is not built yet says so.
      - A platform derived from the high-speed one maps adders, latches and
        ties to hs cells and lacks the well layers.
      - A platform config written afresh, nwell and pwell masterslice layers,
-       and a test that fails on sky130_fd_sc_ in the built platform.
+       and a test that fails on ``sky130_fd_sc_`` in the built platform.
      - ``make test``: ``make platform`` ends with block/platform/kit_names.sh
        on the built platform, and tests/test_block.sh builds a platform from
        the committed views with the same rule, passes it, and fails copies
-       with sky130_fd_sc_ planted in config.mk and in a GDS. Check routed
+       with ``sky130_fd_sc_`` planted in config.mk and in a GDS. Check routed
        passes on the block built on that platform.
    * - 7
      - serious
@@ -152,3 +156,102 @@ library is not built yet says so.
      - A release run judges them all.
      - Not yet built. Five row cells are drawn, and every pair and flip of
        them is judged in each ordinary run.
+   * - 14
+     - serious
+     - An inverter pull-up of 1 x 0.42 / 0.45 um holds its "0" at 3.2% at
+       fs 100 C, but at 10.3% when that device's threshold is 3 sigma
+       leakier (25 mV by the kit's mismatch figures), past the
+       specification's 10%.
+     - The pull-up length of each cell is the shortest that holds the
+       specification's limit at all fifteen points while each off device in
+       turn has its threshold shifted 3 sigma toward leakage, as a fixed gate
+       offset. The inverter then needs about L = 0.48 um.
+     - Not yet built. Bench levels has no offset mode, and sizing study
+       step 3 has not run.
+   * - 15
+     - serious
+     - NAND3 pull-ups at L = 0.60 um leave its "0" at 6.5% at fs 100 C
+       nominal, and at 12.7% with one pull-up at 3 sigma.
+     - NAND3 pull-ups at L = 0.65 um or longer, as the rule gives, which
+       costs its rising edge about 28% at ss -40 C.
+     - Not yet built. The drawn ovel_lv__nand3_1 still has 0.60 um
+       pull-ups. ``make levels`` gives its nominal worst as 6.494% at fs
+       100 C, the failing case's nominal figure, and its level with the
+       offset waits for the bench's offset mode and the redraw of sizing
+       study step 3.
+   * - 16
+     - serious
+     - The area aim of 1.25 times hs cannot be met by NAND3, whose three
+       parallel pull-ups at L = 0.65 um need four contacts and three gates,
+       at least seven sites (1.40 times hs).
+     - Each cell's aim is the least number of sites that its chosen devices
+       need by the rules, and the measured area is shown beside the hs cell
+       of the same function.
+     - Not yet built. The sizing table of study step 3 and the datasheets do
+       not exist. The sizing study's section Sizing gives the present cells'
+       areas beside hs from the sign-off run of ``make test``.
+   * - 17
+     - minor
+     - Pull-ups at one unit of current have no solution once lengths differ.
+       At ss -40 C a NAND3 pull-up finger at 0.65 um carries about a fifth of
+       the unit inverter's pull-up current, and five fingers for each input
+       put the "0" at 42% at fs 100 C.
+     - The pull-ups are set by the level limit, and the shortfall in rising
+       effort is reported.
+     - Not yet built (sizing study steps 3 and 5).
+   * - 18
+     - minor
+     - A NAND3 whose pull-ups are each two series 0.42 um devices leaves its
+       "0" at 89% (L = 0.35 um), 68% (0.40 um) and 9.5% (0.45 um) at fs
+       100 C with no mismatch.
+     - Stacked short pull-ups were dropped from the study.
+     - No project test or run. The figures are the review's probe, and the
+       ovel_lv architecture gives the 0.45 um case in its section Pull-up
+       length per cell.
+   * - 19
+     - serious
+     - A cell that synthesis does not choose, kept in the RTL with Yosys's
+       keep and driving no port, is removed by the flow's floorplan step
+       (eliminate_dead_logic), and an unused buffer by remove_buffers in
+       global placement, so check routed fails on a row cell that no block
+       uses.
+     - Such instances drive logic that reaches a port, or are set
+       dont_touch before floorplan.
+     - Not yet built. The finding applies to the first block synthesised
+       from RTL, alu8. The central block is a structural netlist.
+   * - 20
+     - serious
+     - The fault patches hold the layout programs' coordinates as context,
+       so a redraw leaves them unable to apply, which counts as no catch.
+     - A redraw remakes its cell's patches in the same landing.
+     - Check faults in ``signoff run``, on the landing of each redraw. No
+       cell has been redrawn since the three patches were written, and all
+       three are caught in the sign-off run of ``make test``.
+   * - 21
+     - serious
+     - A landing that adds row cells without putting them into the routed
+       block fails check routed on every run until the full block exists.
+     - Every cell issue puts its cells into the routed block on live logic
+       in the same landing.
+     - Check routed in ``signoff run``, on the landing of each new cell.
+       Not yet built, since no cell has been added after the central block,
+       in which check routed finds every drawn row cell.
+   * - 22
+     - serious
+     - OpenROAD's filler placement fills each gap from the first of equally
+       wide fillers, so with the tap listed before fill_1 no fill_1 is
+       placed and the filler's abutment in a block is never seen.
+     - fill_1 alone is the filler, and taps come from tapcell.
+     - Not yet built. ovel_lv__fill_1 is not drawn, and the central block
+       fills with the tap.
+   * - 23
+     - serious
+     - The locked output_levels row is nominal, so a cell drawn with a
+       pull-up too short for the mismatch rule passes CI. Once fill_1 fills,
+       the instance budget would count fillers as logic.
+     - The levels bench prints the offset level as its own figure over every
+       logic cell, the locked specification gains output_levels_mismatch,
+       later cells are drawn at the rule, and the budget counts the total
+       less every physical-only class.
+     - Not yet built. Bench levels has no offset mode, and the locked
+       specification has no row output_levels_mismatch.
