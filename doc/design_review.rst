@@ -254,4 +254,6 @@ built yet says so.
        later cells are drawn at the rule, and the budget counts the total
        less every physical-only class.
      - Not yet built. Bench levels has no offset mode, and the locked
-       specification has no row output_levels_mismatch.
+       specification has no row output_levels_mismatch. The block's
+       instance count in block/instances.tcl takes only the tap class out of
+       the total.
