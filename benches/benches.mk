@@ -80,19 +80,26 @@ model_load: benches/model_load.sp $(bench_inputs)
 # output levels
 levels_sections := tt ss ff sf fs
 levels_temperatures := -40 25 100
+
+# Each off device in turn has its gate offset by this many standard
+# deviations of its threshold toward leakage.
+levels_offset := 3
+
 levels_bench = $(TCLSH) benches/levels.tcl
 levels_inputs := benches/levels.tcl $(wildcard cells/*/cell.tcl) signoff/ovel_lv.limits.toml $(bench_inputs)
-levels_report = $(levels_bench) report -sections "$(levels_sections)" -temperatures "$(levels_temperatures)"
+levels_report = $(levels_bench) report -offset $(levels_offset) -sections "$(levels_sections)" \
+	-temperatures "$(levels_temperatures)"
 
-# write and run the deck of SECTION on NETLIST in the target's folder
+# write and run the deck of SECTION on NETLIST in the target's folder, with
+# further deck options
 # A failed section leaves no results and does not stop make, so that the
 # report after it names every cell that the failure voids.
 define levels_ngspice
 @rm -rf $(@D) && mkdir -p $(@D)
 @cp benches/spiceinit $(@D)/.spiceinit
 @start=$$(date +%s) && \
-if $(levels_bench) deck -section $2 -netlist $(abspath $1) -models $(bench_model_library) \
-		-temperatures "$(levels_temperatures)" > $(@D)/levels.sp && \
+if $(levels_bench) deck -section $2 -netlist $(abspath $1) $3 -models $(bench_model_library) \
+		-temperatures "$(levels_temperatures)" -offset $(levels_offset) > $(@D)/levels.sp && \
 	cd $(@D) && $(NGSPICE) -b levels.sp > ngspice.out 2>&1; then \
 	echo "levels $2: ngspice $$(($$(date +%s) - start)) s"; \
 else \
@@ -111,7 +118,8 @@ $(levels_results): $(bench_build)/levels/%/levels.csv: $(levels_schematic) $(lev
 	$(call levels_ngspice,$(levels_schematic),$*)
 
 levels: $(levels_results)
-	@{ echo "Written by make levels."; $(levels_report) -judge signoff/pending $(bench_build)/levels; } > $(bench_build)/levels/report; \
+	@{ echo "Written by make levels."; $(levels_report) -netlist $(levels_schematic) -judge signoff/pending \
+		$(bench_build)/levels; } > $(bench_build)/levels/report; \
 	status=$$?; cp $(bench_build)/levels/report benches/levels.report; cat benches/levels.report; exit $$status
 
 # any netlist into any folder, for the command of signoff's bench levels
@@ -124,7 +132,7 @@ $(levels_netlist_results): $(LEVELS_DIR)/%/levels.csv: $(LEVELS_NETLIST) $(level
 endif
 
 levels_netlist: $(levels_netlist_results)
-	@$(levels_report) $(or $(LEVELS_DIR),$(error LEVELS_DIR is not set))
+	@$(levels_report) -netlist $(LEVELS_NETLIST) $(or $(LEVELS_DIR),$(error LEVELS_DIR is not set))
 
 # decks that signoff runs too
 # signoff gives such a deck its models and cells. Here run.sp includes the

@@ -1,7 +1,10 @@
 source [file join [file dirname [info script]] .. char cells.tcl]
 
 set columns {cell state output temperature voltage level}
+set offset_columns {cell state output device sigmas temperature voltage level}
 set supply_ports {VPWR vpwr VPB vpwr VGND 0 VNB 0}
+set supply_levels {vpwr 1 vpb 1 vgnd 0 vnb 0}
+set polarities {sky130_fd_pr__nfet_01v8_lvt n sky130_fd_pr__pfet_01v8_lvt p}
 
 proc read_limits {path} {
     set tables [read_tables $path]
@@ -52,9 +55,205 @@ proc schematic {cells folder} {
     }
 }
 
+# devices of the netlist
+
+# the statements of each subcircuit named in NAMES, each with its
+# continuation lines
+proc read_subcircuits {path names} {
+    set wanted [lmap name $names {string tolower $name}]
+    set statements {}
+    foreach line [split [read_text $path] \n] {
+        if {[string match +* $line] && [llength $statements] > 0} {
+            lset statements end "[lindex $statements end]\n$line"
+        } else {
+            lappend statements $line
+        }
+    }
+
+    set subcircuits [dict create]
+    set current ""
+    foreach statement $statements {
+        set first [string tolower [lindex [regexp -inline {\S+} $statement] 0]]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                stop "$path: a subcircuit begins inside $current"
+            }
+            set current [string tolower [lindex [regexp -all -inline {\S+} $statement] 1]]
+            if {$current in $wanted} {
+                dict set subcircuits $current [list $statement]
+            }
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {[dict exists $subcircuits $current]} {
+            dict lappend subcircuits $current $statement
+        }
+    }
+    foreach name $wanted {
+        if {![dict exists $subcircuits $name]} {
+            stop "$path has no subcircuit of $name"
+        }
+    }
+    return $subcircuits
+}
+
+proc statement_words {statement} {
+    regsub -all {\s*=\s*} [string map [list \n+ " "] $statement] = text
+    regexp -all -inline {\S+} $text
+}
+
+# each transistor of a subcircuit as its name, gate, model, polarity,
+# sizes in um and the index of its statement
+proc devices {name statements} {
+    set devices {}
+    set index -1
+    foreach statement $statements {
+        incr index
+        if {![string match -nocase {[xm]*} $statement]} continue
+        set words [statement_words $statement]
+        set positional [lmap word $words {
+            if {[string first = $word] >= 0} break
+            set word
+        }]
+        set device [lindex $words 0]
+        set model [string tolower [lindex $positional end]]
+        if {![dict exists $::polarities $model]} {
+            stop "$name: device $device is a $model, a model that the levels bench does not know"
+        }
+        if {[llength $positional] != 6} {
+            stop "$name: device $device has not four nodes and a model: $statement"
+        }
+
+        set parameters [dict create]
+        foreach word [lrange $words [llength $positional] end] {
+            if {![regexp {^([^=]+)=(.+)$} $word -> key value]} {
+                stop "$name: device $device has $word among its parameters"
+            }
+            dict set parameters [string tolower $key] $value
+        }
+        if {[dict exists $parameters m] && [dict exists $parameters mult]} {
+            stop "$name: device $device has both m and mult"
+        }
+        if {[dict exists $parameters mult]} {
+            dict set parameters m [dict get $parameters mult]
+        }
+        if {![dict exists $parameters m]} {
+            dict set parameters m 1
+        }
+        foreach key {w l m} {
+            if {![dict exists $parameters $key]} {
+                stop "$name: device $device has no [string toupper $key]"
+            }
+            set value [dict get $parameters $key]
+            if {![is_number $value] || $value <= 0} {
+                stop "$name: device $device has [string toupper $key] = $value, which is not a size"
+            }
+        }
+
+        lappend devices [dict create name $device gate [lindex $positional 2] model $model \
+            polarity [dict get $::polarities $model] w [dict get $parameters w] l [dict get $parameters l] \
+            m [dict get $parameters m] index $index]
+    }
+    return $devices
+}
+
+# the transistors of every cell, read from the netlist
+proc cell_devices {cells netlist} {
+    set subcircuits [read_subcircuits $netlist [dict keys $cells]]
+    set found [dict create]
+    dict for {name cell} $cells {
+        set statements [dict get $subcircuits [string tolower $name]]
+        dict set found $name [dict create statements $statements devices [devices $name $statements]]
+    }
+    return $found
+}
+
+# A device is off in a state when its gate is an input or a supply at the
+# level that turns it off. A gate on an inner node, such as the second
+# stage of a buffer, has no level that the state gives, so that device is
+# taken as possibly off and shifted in every state.
+proc off_by_state {cell devices} {
+    set off [dict create]
+    foreach bits [states [dict get $cell inputs]] {
+        set levels $::supply_levels
+        foreach input [dict get $cell inputs] bit [split $bits ""] {
+            dict set levels [string tolower $input] $bit
+        }
+        dict set off $bits [lmap device $devices {
+            set gate [string tolower [dict get $device gate]]
+            set turns_off [expr {[dict get $device polarity] eq "p" ? 1 : 0}]
+            if {[dict exists $levels $gate] && [dict get $levels $gate] != $turns_off} continue
+            set device
+        }]
+    }
+    return $off
+}
+
+# the kit's threshold mismatch of each model, in V um
+proc read_mismatch {path} {
+    if {![file exists $path]} {
+        stop "no kit file $path"
+    }
+    set figures [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^\s*\+?\s*sw_mm_vth0_(\w+)\s*=\s*([^\s;]+)} $line -> model value]} {
+            dict set figures [string tolower $model] $value
+        }
+    }
+    return $figures
+}
+
+# gate offset in V that moves DEVICE SIGMAS standard deviations toward leakage
+proc gate_offset {device sigmas figures path} {
+    set model [dict get $device model]
+    if {![dict exists $figures $model]} {
+        stop "$path has no sw_mm_vth0_$model, the mismatch of device [dict get $device name]"
+    }
+    set mismatch [dict get $figures $model]
+    if {![is_number $mismatch]} {
+        stop "$path gives sw_mm_vth0_$model as $mismatch, not a number"
+    }
+    set sigma [expr {$mismatch / sqrt([dict get $device w] * [dict get $device l] * [dict get $device m])}]
+    expr {([dict get $device polarity] eq "n" ? 1 : -1) * $sigmas * $sigma}
+}
+
+proc variant_name {name device} {
+    string tolower ${name}__offset_$device
+}
+
+# the cell's subcircuit with DEVICE's gate driven through a source of OFFSET volts
+proc variant {name statements device offset} {
+    set words [statement_words [join $statements]]
+    foreach taken {voffset offset_gate} {
+        if {[lsearch -exact -nocase $words $taken] >= 0} {
+            stop "$name: the netlist already uses $taken, which the offset copy needs"
+        }
+    }
+
+    set lines [list "* $name with the gate of [dict get $device name] offset by [format %.6g $offset] V"]
+    set index -1
+    foreach statement $statements {
+        incr index
+        if {$index == 0} {
+            set statement [join [lreplace [statement_words $statement] 1 1 [variant_name $name [dict get $device name]]]]
+        } elseif {$index == [dict get $device index]} {
+            set statement [join [lreplace [statement_words $statement] 2 2 offset_gate]]
+        }
+        lappend lines $statement
+    }
+    lappend lines "voffset offset_gate [dict get $device gate] [format %.6g $offset]" .ends
+    join $lines \n
+}
+
 # deck
 
-proc instance {name cell bits netlist_ports} {
+# An offset copy's instance and output nodes carry the shifted device's
+# name after the state.
+proc probe_name {name bits device} {
+    expr {$device eq "" ? "${name}_$bits" : "${name}_${bits}_$device"}
+}
+
+proc instance {name cell bits netlist_ports {device ""}} {
+    set probe [probe_name $name $bits $device]
     set nodes [dict create]
     foreach {port node} $::supply_ports {
         dict set nodes [string tolower $port] $node
@@ -63,17 +262,17 @@ proc instance {name cell bits netlist_ports} {
         dict set nodes [string tolower $input] [expr {$bit ? "high" : "0"}]
     }
     foreach output [dict get $cell outputs] {
-        dict set nodes [string tolower $output] [string tolower ${name}_${bits}_$output]
+        dict set nodes [string tolower $output] [string tolower ${probe}_$output]
     }
     set described [lsort [string tolower [dict get $cell ports]]]
     if {[lsort [string tolower $netlist_ports]] ne $described || [lsort [dict keys $nodes]] ne $described} {
         stop "$name: the netlist's ports $netlist_ports differ from the description's [dict get $cell ports]"
     }
-    set line [list x_${name}_$bits]
+    set line [list x_$probe]
     foreach port $netlist_ports {
         lappend line [dict get $nodes [string tolower $port]]
     }
-    lappend line $name
+    lappend line [expr {$device eq "" ? $name : [variant_name $name $device]}]
     join $line
 }
 
@@ -93,6 +292,29 @@ proc deck {cells limits options} {
 
     set vdd [dict get $limits vdd]
     set section [dict get $options section]
+    set sigmas [dict get $options offset]
+
+    # offset copies
+    set copies {}
+    set shifted [dict create]
+    if {$sigmas != 0} {
+        set path [dict get $options mismatch]
+        if {$path eq ""} {
+            set path [file join [file dirname [dict get $options models]] continuous models_global.spice]
+        }
+        set figures [read_mismatch $path]
+        dict for {name found} [cell_devices $cells $netlist] {
+            set off [off_by_state [dict get $cells $name] [dict get $found devices]]
+            dict for {bits devices} $off {
+                dict set shifted $name $bits [lmap device $devices {dict get $device name}]
+            }
+            foreach device [dict get $found devices] {
+                if {$device ni [concat {*}[dict values $off]]} continue
+                set offset [gate_offset $device $sigmas $figures $path]
+                lappend copies [variant $name [dict get $found statements] $device $offset]
+            }
+        }
+    }
 
     puts "ovel_lv output levels at section $section"
     puts ""
@@ -101,11 +323,16 @@ proc deck {cells limits options} {
     puts ".lib [dict get $options models] $section"
     puts ".include $netlist"
     puts ""
+    foreach copy $copies {
+        puts $copy
+        puts ""
+    }
     puts "vvpwr vpwr 0 $vdd"
     puts "vhigh high 0 $vdd"
     puts ""
 
     set echoes {}
+    set offset_echoes {}
     dict for {name cell} $cells {
         foreach bits [states [dict get $cell inputs]] {
             puts [instance $name $cell $bits [dict get $ports $name]]
@@ -115,15 +342,30 @@ proc deck {cells limits options} {
                 lappend echoes "  echo \"$name,$bits,[string tolower $output],\$temperature,\$&voltage,$level\" >> levels.csv"
             }
         }
+        if {$sigmas == 0} continue
+        foreach bits [states [dict get $cell inputs]] {
+            foreach device [dict get $shifted $name $bits] {
+                puts [instance $name $cell $bits [dict get $ports $name] $device]
+                foreach output [dict get $cell outputs] {
+                    set level [expected_level $cell $output $bits]
+                    set fields [list $name $bits [string tolower $output] [string tolower $device] [format %g $sigmas]]
+                    lappend offset_echoes "  let voltage = v([string tolower [probe_name $name $bits $device]_$output])"
+                    lappend offset_echoes "  echo \"[join $fields ,],\$temperature,\$&voltage,$level\" >> levels_offset.csv"
+                }
+            }
+        }
     }
 
     puts ""
     puts ".control"
     puts "echo \"[join $::columns ,]\" > levels.csv"
+    if {$sigmas != 0} {
+        puts "echo \"[join $::offset_columns ,]\" > levels_offset.csv"
+    }
     puts "foreach temperature [dict get $options temperatures]"
     puts "  set temp = \$temperature"
     puts "  op"
-    puts [join $echoes \n]
+    puts [join [concat $echoes $offset_echoes] \n]
     puts "* Drop the results so that a failed op leaves no old values to echo."
     puts "  destroy all"
     puts "end"
@@ -134,69 +376,106 @@ proc deck {cells limits options} {
 
 # report
 
-# points of one section
-proc read_section {path cells temperatures measured_name} {
+# points of one section, where OFFSET holds the sigmas and the shifted
+# devices of each cell and state for the offset file, and is empty for
+# the nominal one
+proc read_section {path columns cells temperatures offset measured_name} {
     upvar $measured_name measured
     set unreadable {}
     set lines [split [string trimright [read_text $path] \n] \n]
-    if {[lmap field [split [lindex $lines 0] ,] {string trim $field}] ne $::columns} {
-        return [list "[file tail $path] does not begin with the line [join $::columns ,]"]
+    if {[lmap field [split [lindex $lines 0] ,] {string trim $field}] ne $columns} {
+        return [list "[file tail $path] does not begin with the line [join $columns ,]"]
     }
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        lassign [lmap field [split $line ,] {string trim $field}] cell bits output temperature voltage level
+        set row [dict create]
+        foreach column $columns field [split $line ,] {
+            dict set row $column [string trim $field]
+        }
+        set cell [dict get $row cell]
+        set bits [dict get $row state]
+        set temperature [dict get $row temperature]
         if {![dict exists $cells $cell]
             || $bits ni [states [dict get $cells $cell inputs]]
-            || [set output [lsearch -inline -exact -nocase [dict get $cells $cell outputs] $output]] eq ""
+            || [set output [lsearch -inline -exact -nocase [dict get $cells $cell outputs] [dict get $row output]]] eq ""
             || ![is_number $temperature]
             || [format %g $temperature] ni $temperatures} {
             lappend unreadable "line $number names no point of the bench: $line"
             continue
         }
-        set key [list $cell $bits $output [format %g $temperature]]
+        set key [list $cell $bits $output]
+        if {[dict size $offset] > 0} {
+            set device [lsearch -inline -exact -nocase [dict get $offset shifted $cell $bits] [dict get $row device]]
+            if {$device eq ""} {
+                lappend unreadable "line $number names no device shifted in its state: $line"
+                continue
+            }
+            set sigmas [dict get $row sigmas]
+            if {![is_number $sigmas] || $sigmas != [dict get $offset sigmas]} {
+                lappend unreadable "line $number has an offset of $sigmas sigma, not [dict get $offset sigmas]: $line"
+                continue
+            }
+            lappend key $device
+        }
+        lappend key [format %g $temperature]
         if {[dict exists $measured $key]} {
             lappend unreadable "line $number repeats a point: $line"
             continue
         }
-        dict set measured $key [list $voltage $level]
+        dict set measured $key [list [dict get $row voltage] [dict get $row level]]
     }
     return $unreadable
 }
 
-proc report {cells limits options results} {
-    set vdd [dict get $limits vdd]
-    set bound [dict get $limits bound]
-    set judge [expr {[dict get $options judge] ne ""}]
-    set listed [expr {$judge ? [pending_keys [dict get $options judge] levels] : {}}]
-    set sections [dict get $options sections]
-    set temperatures [lmap temperature [dict get $options temperatures] {format %g $temperature}]
-
-    # read every section
-    set messages {}
-    set void [dict create]
-    set measured [dict create]
-    foreach section $sections {
-        set folder [file join $results $section]
-        foreach message [log_errors [file join $folder ngspice.out]] {
-            lappend messages "ngspice: $section: $message"
-            dict set void $section "ngspice error"
+# The worst level of one point over PROBES, each a state and a shifted
+# device or none, as its distance from the rail in percent of VDD, or else
+# the reason that the point failed.
+proc worst_level {name cell probes points temperature vdd} {
+    set worst ""
+    foreach probe $probes {
+        lassign $probe bits device
+        set state [state_text [dict get $cell inputs] $bits]
+        set where [expr {$device eq "" ? "state $state" : "state $state, device $device"}]
+        foreach output [dict get $cell outputs] {
+            set key [list $name $bits $output]
+            if {$device ne ""} {
+                lappend key $device
+            }
+            lappend key $temperature
+            if {![dict exists $points $key]} {
+                return [list "missing $where" ""]
+            }
+            lassign [dict get $points $key] voltage level
+            if {$voltage eq ""} {
+                return [list "missing value in $where" ""]
+            }
+            if {![is_number $voltage]} {
+                return [list "not a number in $where: $voltage" ""]
+            }
+            set expected [expected_level $cell $output $bits]
+            if {$level ne $expected} {
+                return [list "level $level in $where, where the function gives $expected" ""]
+            }
+            set distance [expr {100.0 * abs($voltage - $level * $vdd) / $vdd}]
+            if {$worst eq "" || $distance > [lindex $worst 0]} {
+                set worst [list $distance $state $output $device $level $voltage]
+            }
         }
-        set path [file join $folder levels.csv]
-        if {![file exists $path]} {
-            dict set void $section "no output file"
-            continue
-        }
-        set points [dict create]
-        foreach message [read_section $path $cells $temperatures points] {
-            lappend messages "results: $section: $message"
-            dict set void $section "unreadable results"
-        }
-        dict set measured $section $points
     }
+    if {$worst eq ""} {
+        return [list "no state to judge" ""]
+    }
+    return [list "" $worst]
+}
 
-    # judge every cell, section and temperature
-    set lines [list [list cell section temp_c worst_state output level voltage_v pct_of_vdd verdict]]
+# one table of every cell, section and temperature
+proc judge_table {cells probes sections temperatures void measured judge listed bound vdd with_device} {
+    set header [list cell section temp_c worst_state output level voltage_v pct_of_vdd verdict]
+    if {$with_device} {
+        set header [linsert $header 5 device]
+    }
+    set lines [list $header]
     set counts [dict create points 0 pass 0 past 0 listed 0 stale 0 failed 0]
     set worst ""
     dict for {name cell} $cells {
@@ -204,48 +483,20 @@ proc report {cells limits options results} {
             foreach temperature $temperatures {
                 dict incr counts points
                 set point [list $name $section $temperature]
-                set failure ""
-                set row_worst ""
                 if {[dict exists $void $section]} {
                     set failure [dict get $void $section]
+                } else {
+                    set points [expr {[dict exists $measured $section] ? [dict get $measured $section] : {}}]
+                    lassign [worst_level $name $cell [dict get $probes $name] $points $temperature $vdd] failure row_worst
                 }
-                foreach bits [states [dict get $cell inputs]] {
-                    if {$failure ne ""} break
-                    set state [state_text [dict get $cell inputs] $bits]
-                    foreach output [dict get $cell outputs] {
-                        set key [list $name $bits $output $temperature]
-                        if {![dict exists $measured $section $key]} {
-                            set failure "missing state $state"
-                            break
-                        }
-                        lassign [dict get $measured $section $key] voltage level
-                        if {$voltage eq ""} {
-                            set failure "missing value in state $state"
-                            break
-                        }
-                        if {![is_number $voltage]} {
-                            set failure "not a number in state $state: $voltage"
-                            break
-                        }
-                        set expected [expected_level $cell $output $bits]
-                        if {$level ne $expected} {
-                            set failure "level $level in state $state, where the function gives $expected"
-                            break
-                        }
-                        set distance [expr {100.0 * abs($voltage - $level * $vdd) / $vdd}]
-                        if {$row_worst eq "" || $distance > [lindex $row_worst 0]} {
-                            set row_worst [list $distance $state $output $level $voltage]
-                        }
-                    }
-                }
-
-                set is_listed [expr {[join $point /] in $listed}]
                 if {$failure ne ""} {
                     dict incr counts failed
-                    lappend lines [concat $point [list - - - - -] [list $failure]]
+                    lappend lines [concat $point [lrepeat [expr {[llength $header] - 4}] -] [list $failure]]
                     continue
                 }
-                lassign $row_worst distance state output level voltage
+
+                lassign $row_worst distance state output device level voltage
+                set is_listed [expr {[join $point /] in $listed}]
                 if {!$judge} {
                     set verdict measured
                 } elseif {$distance > $bound} {
@@ -263,38 +514,149 @@ proc report {cells limits options results} {
                     dict incr counts pass
                     set verdict pass
                 }
-                lappend lines [concat $point [list $state $output $level [format %.6g $voltage] [format %.3f $distance] $verdict]]
+                set row [concat $point [list $state $output $level [format %.6g $voltage] [format %.3f $distance] $verdict]]
+                if {$with_device} {
+                    set row [linsert $row 5 $device]
+                }
+                lappend lines $row
                 if {$worst eq "" || $distance > [lindex $worst 0]} {
-                    set worst [list $distance $name $section $temperature $state $output]
+                    set worst [list $distance $name $section $temperature $state $output $device]
+                }
+            }
+        }
+    }
+    return [list $lines $counts $worst]
+}
+
+proc totals {counts judge} {
+    if {$judge} {
+        return "[dict get $counts points] points, [dict get $counts pass] pass, [dict get $counts past] past the bound ([dict get $counts listed] listed), [dict get $counts stale] stale, [dict get $counts failed] failed"
+    }
+    return "[dict get $counts points] points, [dict get $counts failed] failed"
+}
+
+proc report {cells limits options results} {
+    set vdd [dict get $limits vdd]
+    set bound [dict get $limits bound]
+    set judge [expr {[dict get $options judge] ne ""}]
+    set sigmas [dict get $options offset]
+    set sections [dict get $options sections]
+    set temperatures [lmap temperature [dict get $options temperatures] {format %g $temperature}]
+
+    # states, and the devices shifted in each
+    set probes [dict create]
+    dict for {name cell} $cells {
+        dict set probes $name [lmap bits [states [dict get $cell inputs]] {list $bits ""}]
+    }
+    set offset [dict create]
+    if {$sigmas != 0} {
+        set netlist [dict get $options netlist]
+        if {$netlist eq ""} {
+            stop "report -offset needs the -netlist of the deck"
+        }
+        if {![file exists $netlist]} {
+            stop "no netlist $netlist"
+        }
+        set offset_probes [dict create]
+        dict set offset sigmas $sigmas
+        dict for {name found} [cell_devices $cells $netlist] {
+            dict set offset_probes $name {}
+            dict for {bits devices} [off_by_state [dict get $cells $name] [dict get $found devices]] {
+                set names [lmap device $devices {dict get $device name}]
+                dict set offset shifted $name $bits $names
+                foreach device $names {
+                    dict lappend offset_probes $name [list $bits $device]
                 }
             }
         }
     }
 
-    # table
+    # read every section
+    set messages {}
+    set void [dict create]
+    set offset_void [dict create]
+    set measured [dict create]
+    set offset_measured [dict create]
+    foreach section $sections {
+        set folder [file join $results $section]
+        foreach message [log_errors [file join $folder ngspice.out]] {
+            lappend messages "ngspice: $section: $message"
+            dict set void $section "ngspice error"
+            dict set offset_void $section "ngspice error"
+        }
+
+        set path [file join $folder levels.csv]
+        if {![file exists $path]} {
+            dict set void $section "no output file"
+        } else {
+            set points [dict create]
+            foreach message [read_section $path $::columns $cells $temperatures {} points] {
+                lappend messages "results: $section: $message"
+                dict set void $section "unreadable results"
+            }
+            dict set measured $section $points
+        }
+
+        if {$sigmas == 0} continue
+        set path [file join $folder levels_offset.csv]
+        if {![file exists $path]} {
+            dict set offset_void $section "no offset file"
+            continue
+        }
+        set points [dict create]
+        foreach message [read_section $path $::offset_columns $cells $temperatures $offset points] {
+            lappend messages "results: $section: [file tail $path] $message"
+            dict set offset_void $section "unreadable offset results"
+        }
+        dict set offset_measured $section $points
+    }
+
+    # judge every cell, section and temperature
+    set listed [expr {$judge ? [pending_keys [dict get $options judge] levels] : {}}]
+    lassign [judge_table $cells $probes $sections $temperatures $void $measured $judge $listed $bound $vdd no] \
+        lines counts worst
+    set failed [dict get $counts failed]
+    set points [dict get $counts points]
+    set missed [expr {[dict get $counts past] > [dict get $counts listed] || [dict get $counts stale] > 0}]
     print_table $lines
+    if {$sigmas != 0} {
+        set listed [expr {$judge ? [pending_keys [dict get $options judge] levels_mismatch] : {}}]
+        lassign [judge_table $cells $offset_probes $sections $temperatures $offset_void $offset_measured \
+            $judge $listed $bound $vdd yes] offset_lines offset_counts offset_worst
+        incr failed [dict get $offset_counts failed]
+        incr points [dict get $offset_counts points]
+        set missed [expr {$missed || [dict get $offset_counts past] > [dict get $offset_counts listed]
+            || [dict get $offset_counts stale] > 0}]
+        puts ""
+        puts "with each off device in turn [format %g $sigmas] sigma toward leakage"
+        print_table $offset_lines
+    }
     foreach message $messages {
         puts $message
     }
 
     # totals and worst
-    set failed [dict get $counts failed]
-    if {$judge} {
-        puts "[dict get $counts points] points, [dict get $counts pass] pass, [dict get $counts past] past the bound ([dict get $counts listed] listed), [dict get $counts stale] stale, $failed failed"
-    } else {
-        puts "[dict get $counts points] points, $failed failed"
+    puts [totals $counts $judge]
+    if {$sigmas != 0} {
+        puts "with the offset: [totals $offset_counts $judge]"
     }
 
     # A worst taken over part of the points would pass for the whole, so
     # none is printed while any point has failed.
     if {$failed > 0} {
-        puts "worst_pct not given, since $failed of [dict get $counts points] points failed"
+        set figures [expr {$sigmas != 0 ? "worst_pct and worst_mismatch_pct" : "worst_pct"}]
+        puts "$figures not given, since $failed of $points points failed"
         exit 1
     }
     lassign $worst distance name section temperature state output
     puts "worst: $name at $section $temperature C, state $state, output $output"
     puts "worst_pct = [format %.3f $distance]"
-    if {$judge && ([dict get $counts past] > [dict get $counts listed] || [dict get $counts stale] > 0)} {
+    if {$sigmas != 0} {
+        lassign $offset_worst distance name section temperature state output device
+        puts "worst with the offset: $name at $section $temperature C, state $state, output $output, device $device"
+        puts "worst_mismatch_pct = [format %.3f $distance]"
+    }
+    if {$judge && $missed} {
         exit 1
     }
 }
@@ -305,11 +667,14 @@ if {$command ni {schematic deck report}} {
 }
 lassign [options $argv {
     cells cells limits signoff/ovel_lv.limits.toml netlist "" models "" section ""
-    sections "" temperatures "" judge ""
+    sections "" temperatures "" judge "" offset 0 mismatch ""
 }] given arguments
 set cells [logic_cells [read_descriptions [dict get $given cells]]]
 if {[dict size $cells] == 0} {
     stop "[dict get $given cells]: no logic cell is described"
+}
+if {![is_number [dict get $given offset]] || [dict get $given offset] < 0} {
+    stop "-offset takes a number of sigmas, not [dict get $given offset]"
 }
 
 switch -- $command {

@@ -40,3 +40,20 @@ if awk -v level="$level" -v reference="$reference" -v tolerance="$tolerance" \
 else
     fail "$level V against $reference V"
 fi
+
+# worst of the three pull-ups at 3 sigma in the same run, against the
+# review's probe of 12.7% in the architecture's table of pull-up length
+# per cell
+name=levels/nand3_offset_against_review_probe
+reference=0.0635
+[ -f "$folder/fs/levels_offset.csv" ] || fail "no offset results in $folder/fs"
+level=$(awk -F, '$1 == "ovel_lv__nand3_1" && $2 == "111" && $6 == "100" && $5 == "3" && $8 == "0" \
+    {if ($7 > worst) worst = $7; count++} END {if (count == 3) print worst}' "$folder/fs/levels_offset.csv")
+[ -n "$level" ] || fail "not three offset levels of ovel_lv__nand3_1 in state 111 at 100 C"
+if awk -v level="$level" -v reference="$reference" -v tolerance="$tolerance" \
+    'BEGIN {exit !((level - reference) ^ 2 <= (tolerance * reference) ^ 2)}'; then
+    echo "$name: $level V against $reference V"
+    echo "PASS $name"
+else
+    fail "$level V against $reference V"
+fi
