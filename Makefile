@@ -69,3 +69,4 @@ test:
 include benches/benches.mk
 include char/char.mk
 include block/block.mk
+include study/study.mk

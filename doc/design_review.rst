@@ -137,7 +137,14 @@ built yet says so.
        or more.
      - The unit inverter is sized for the least FO4 delay at the slow
        corner.
-     - Not yet built.
+     - ``make study_devices`` gives the width ratio for equal resistance,
+       4.05 times the n-channel width at ss -40 C with a 0.60 um pull-up and
+       1.63 with a 0.48 um one. ``make study_inverters`` draws four
+       inverters and picks the one with the least mean FO4 delay at ss
+       -40 C among those that hold the level rule, one 0.42 / 0.48 um
+       pull-up at 474.6 ns. The sizing study gives both in its sections
+       Devices and Unit inverter. The cells sized on that inverter (study
+       step 3) are not yet built.
    * - 12
      - minor
      - Met1 tracks at 0.37 um and sites at 0.48 um line up only every 37
@@ -166,19 +173,26 @@ built yet says so.
        specification's limit at all fifteen points while each off device in
        turn has its threshold shifted 3 sigma toward leakage, as a fixed gate
        offset. The inverter then needs about L = 0.48 um.
-     - Not yet built. Bench levels has no offset mode, and sizing study
-       step 3 has not run.
+     - Bench levels with the offset: ``make levels`` on the schematic, and
+       bench levels in ``signoff run`` on the extracted cells for the row
+       output_levels_mismatch, which signoff/ovel_lv.toml holds while the
+       locked specification lacks it. tests/test_levels_offset.sh holds the
+       offset to a hand calculation of 3 sigma. ``make study_inverters``
+       gives the inverter with one 0.42 / 0.45 um pull-up 10.334% and with
+       one 0.42 / 0.48 um pull-up 6.239%, and ``make study_pullup_length``
+       gives each central cell's length by the rule. The cells are not yet
+       redrawn at those lengths (study step 3).
    * - 15
      - serious
      - NAND3 pull-ups at L = 0.60 um leave its "0" at 6.5% at fs 100 C
        nominal, and at 12.7% with one pull-up at 3 sigma.
      - NAND3 pull-ups at L = 0.65 um or longer, as the rule gives, which
        costs its rising edge about 28% at ss -40 C.
-     - Not yet built. The drawn ovel_lv__nand3_1 still has 0.60 um
-       pull-ups. ``make levels`` gives its nominal worst as 6.494% at fs
-       100 C, the failing case's nominal figure, and its level with the
-       offset waits for the bench's offset mode and the redraw of sizing
-       study step 3.
+     - ``make levels`` and bench levels in ``signoff run`` give the drawn
+       ovel_lv__nand3_1, still with 0.60 um pull-ups, 6.494% nominal and
+       12.726% with the offset at fs 100 C, which signoff/pending lists.
+       ``make study_pullup_length`` gives NAND3 0.65 um by the rule (8.26%
+       with the offset). The redraw waits for study step 3.
    * - 16
      - serious
      - The area aim of 1.25 times hs cannot be met by NAND3, whose three
@@ -198,7 +212,11 @@ built yet says so.
        put the "0" at 42% at fs 100 C.
      - The pull-ups are set by the level limit, and the shortfall in rising
        effort is reported.
-     - Not yet built (sizing study steps 3 and 5).
+     - Partly. ``make study_devices`` gives a 0.42 / 0.65 um pull-up 8.05
+       nA/um at ss -40 C against 26.4 nA/um for the unit inverter's 0.48 um
+       pull-up, so one NAND3 pull-up finger carries 0.30 of the unit
+       inverter's pull-up current. The shortfall in rising effort of each
+       cell waits for study steps 3 and 5.
    * - 18
      - minor
      - A NAND3 whose pull-ups are each two series 0.42 um devices leaves its

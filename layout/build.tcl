@@ -1,22 +1,23 @@
 set status [catch {
     set root [file dirname [file dirname [file normalize [info script]]]]
     set name $env(CELL)
-    set folder [file join $root cells $name]
+    set cells [expr {[info exists env(CELLS_FOLDER)] ? $env(CELLS_FOLDER) : "cells"}]
+    set folder [file join $root $cells $name]
     foreach {what path} [list \
             "layout program" [file join $folder $name.tcl] \
             schematic [file join $folder $name.cdl] \
             "cell description" [file join $folder cell.tcl]] {
         if {![file readable $path]} {
-            error "$name: $what [file join cells $name [file tail $path]] is missing"
+            error "$name: $what [file join $cells $name [file tail $path]] is missing"
         }
     }
 
     source [file join $root layout stdcell.tcl]
     if {[catch {namespace eval stdcell::description [list source [file join $folder cell.tcl]]} problem]} {
-        error "$name: cell description cells/$name/cell.tcl does not read: $problem"
+        error "$name: cell description [file join $cells $name cell.tcl] does not read: $problem"
     }
     if {![info exists stdcell::description::cell] || [catch {dict size $stdcell::description::cell}]} {
-        error "$name: cell description cells/$name/cell.tcl sets no dictionary named cell"
+        error "$name: cell description [file join $cells $name cell.tcl] sets no dictionary named cell"
     }
     set description $stdcell::description::cell
     foreach key {kind width ports} {

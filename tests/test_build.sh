@@ -7,7 +7,7 @@ trap 'rm -rf "$work"' EXIT
 copy() {
     rm -rf "$work/project"
     mkdir -p "$work/project"
-    cp -r Makefile layout tech block cells benches char "$work/project/"
+    cp -r Makefile layout tech block cells benches char study "$work/project/"
 }
 
 build() {

@@ -1,0 +1,7 @@
+study_build := build/study
+
+include study/devices.mk
+include study/inverters.mk
+include study/pullup.mk
+
+study: study_devices study_inverters study_pullup_length

@@ -32,9 +32,10 @@ Other targets:
 | `make benches` | every ngspice bench below |
 | `make model_load` | the time ngspice takes to load the kit's combined model library |
 | `make device_iv`, `make nand3_pullup_levels`, `make fo4_plan` | the kit's devices at the schematic level against the tables of the ovel_lv architecture, section Devices and corners |
-| `make levels` | the static output level of every logic cell at the kit's five sections and three temperatures |
+| `make levels` | the static output level of every logic cell at the kit's five sections and three temperatures, nominal and with each off device in turn 3 sigma of the kit's threshold mismatch toward leakage |
 | `make fo4`, `make fo4_hd` | the FO4 stage of the extracted inv_1, alone and beside the kit's sky130_fd_sc_hd__inv_1 |
 | `make tap_own` | the tap's ties in Magic's own extraction |
+| `make study` | the sizing study's devices, unit inverter and pull-up length search (`make study_devices`, `make study_inverters`, `make study_pullup_length`), which rewrite study/results and the tables of doc/sizing_study.rst and are not run by `make test` |
 | `make platform`, `make block`, `make block_function` | the library's OpenROAD platform and the routed block, described in Routed block |
 | `make signoff` | the whole sign-off |
 
@@ -70,6 +71,7 @@ signoff/ovel_lv.limits.toml is the specification's part of the configuration. It
 | block/ | the OpenROAD platform's sources in block/platform, the central block in block/central, and their make rules |
 | views/ | committed LEF, Liberty and Verilog views, equal to the built ones |
 | benches/ | ngspice benches |
+| study/ | the sizing study's benches and scripts, its study cells in study/cells and its results in study/results |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | the project's tests, with its own inputs in tests/cases, others' in tests/fixtures and the planted faults of sign-off in tests/faults |
 | doc/ | cell template, characterisation, routed block, sizing study and design review |
