@@ -173,7 +173,8 @@ inverter of half the unit (one n and one p finger). The series and parallel
 ratios of the method stay, so by finger count a cell drives about half the
 current of ovel_lv__inv_1 on either edge, with the one exception of
 ovel_lv__aoi21_1 given below. No delay of these cells has been simulated
-yet. The output level holds at every point.
+yet. The nominal output level holds at every point, and with the offset of
+the section Pull-up length ovel_lv__nand3_1 misses the rule at fs 100 C.
 
 Drawn devices
 ~~~~~~~~~~~~~
@@ -238,7 +239,8 @@ VDD, over every input state and the fifteen points of the kit's sections tt,
 ss, ff, sf and fs at -40, 25 and 100 C. ``make levels`` ran the schematic
 bench and wrote benches/levels.report. The sign-off run of ``make test`` ran
 the same bench on the extracted netlists and gave the same worst, 6.494%.
-The worst point of every cell is fs 100 C. Areas are the figures
+The worst point of every cell is fs 100 C. The levels with the offset are
+in the section Pull-up length. Areas are the figures
 CELL.area_um2 of that sign-off run, and the hs widths are read from the
 sky130hs platform's LEF in OpenROAD flow scripts.
 
