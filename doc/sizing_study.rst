@@ -13,7 +13,7 @@ pass marks. The section Sizing holds the sizing of the central cells as the
 first landing drew them, ahead of step 3.
 
 The pull-up length search took 24 minutes on two cores and the other two
-targets a few minutes each, so CI does not run them. It runs the tests of the
+targets about a minute each, so CI does not run them. It runs the tests of the
 study's scripts, and the levels bench with the offset on the extracted
 library cells in ``signoff run``.
 

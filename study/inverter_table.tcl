@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] inverter_fo4.tcl]
 source [file join [file dirname [info script]] .. layout stdcell.tcl]
+source [file join [file dirname [info script]] schematic.tcl]
 
 set first_line "written by make study_inverters"
 set columns {cell pulldown pullup width_sites least_sites row_um cin_tt_ff cin_ss_ff
@@ -20,37 +21,18 @@ set diffusion_spacing 0.27
 # devices of a CDL subcircuit, each a side (n or p), a width, a length and
 # a multiplier
 proc schematic_devices {path name} {
-    if {![file exists $path]} {
-        stop "$name: no schematic $path"
-    }
-    set devices {}
-    foreach line [split [string map [list "\n+" " "] [read_text $path]] \n] {
-        if {![regexp -nocase {^\s*[mx]} $line]} continue
-        set model [lindex $line 5]
-        if {[regexp {nfet} $model]} {
-            set side n
-        } elseif {[regexp {pfet} $model]} {
-            set side p
-        } else {
-            stop "$name: $path has a device of model $model, which is no MOS device"
-        }
-        set sizes [dict create m 1]
-        foreach word [lrange $line 6 end] {
-            if {[regexp -nocase {^(w|l|m)=(.+)$} $word -> key value]} {
-                dict set sizes [string tolower $key] $value
-            }
-        }
-        foreach key {w l m} {
-            if {![dict exists $sizes $key] || ![is_number [dict get $sizes $key]]} {
-                stop "$name: device [lindex $line 0] of $path has no $key"
-            }
-        }
-        lappend devices [list $side [dict get $sizes w] [dict get $sizes l] [dict get $sizes m]]
-    }
+    lassign [read_schematic $path] ports devices
     if {[llength $devices] == 0} {
         stop "$name: $path has no device"
     }
-    return $devices
+    lmap device $devices {
+        set parameters [dict get $device parameters]
+        set multiplier [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+        if {![is_number $multiplier]} {
+            stop "$name: device [dict get $device name] of $path has no number for M"
+        }
+        list [device_kind $device] [dict get $parameters w] [dict get $parameters l] $multiplier
+    }
 }
 
 # The fingers of one side sit in one diffusion row with a contact at each
