@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. char cells.tcl]
 
-set columns {cell state output temperature voltage level}
-set offset_columns {cell state output device sigmas temperature voltage level}
+set columns {cell state node temperature voltage level}
+set offset_columns {cell state node device sigmas temperature voltage level}
 set supply_ports {VPWR vpwr VPB vpwr VGND 0 VNB 0}
 set supply_levels {vpwr 1 vpb 1 vgnd 0 vnb 0}
 set polarities {sky130_fd_pr__nfet_01v8_lvt n sky130_fd_pr__pfet_01v8_lvt p}
@@ -201,43 +201,117 @@ proc devices {name statements} {
             }
         }
 
-        lappend devices [dict create name $device gate [lindex $positional 2] model $model \
-            polarity [dict get $::polarities $model] w [dict get $parameters w] l [dict get $parameters l] \
+        lappend devices [dict create name $device drain [lindex $positional 1] gate [lindex $positional 2] \
+            source [lindex $positional 3] model $model polarity [dict get $::polarities $model] w [dict get $parameters w] l [dict get $parameters l] \
             m [dict get $parameters m] index $index]
     }
     return $devices
 }
 
-# the transistors of every cell, read from the netlist
+# the transistors of every cell, read from the netlist, with the nodes that
+# the bench judges and the devices that are off in each state
 proc cell_devices {cells netlist} {
     set subcircuits [read_subcircuits $netlist [dict keys $cells]]
     set found [dict create]
     dict for {name cell} $cells {
         set statements [dict get $subcircuits [string tolower $name]]
-        dict set found $name [dict create statements $statements devices [devices $name $statements]]
+        set devices [devices $name $statements]
+        set inner [inner_nodes $cell $devices]
+        set levels [dict create]
+        set off [dict create]
+        foreach bits [states [dict get $cell inputs]] {
+            set known [node_levels $name $cell $devices $bits]
+            dict set levels $bits [dict filter $known script {node level} {
+                expr {[lsearch -exact -nocase $inner $node] >= 0}
+            }]
+            dict set off $bits [lmap device $devices {
+                set turns_off [expr {[dict get $device polarity] eq "p" ? 1 : 0}]
+                if {[dict get $known [string tolower [dict get $device gate]]] != $turns_off} continue
+                set device
+            }]
+        }
+        dict set found $name [dict create statements $statements devices $devices \
+            nodes [concat [dict get $cell outputs] $inner] levels $levels off $off]
     }
     return $found
 }
 
-# A device is off in a state when its gate is an input or a supply at the
-# level that turns it off. A gate on an inner node, such as the second
-# stage of a buffer, has no level that the state gives, so that device is
-# taken as possibly off and shifted in every state.
-proc off_by_state {cell devices} {
-    set off [dict create]
-    foreach bits [states [dict get $cell inputs]] {
-        set levels $::supply_levels
-        foreach input [dict get $cell inputs] bit [split $bits ""] {
-            dict set levels [string tolower $input] $bit
-        }
-        dict set off $bits [lmap device $devices {
-            set gate [string tolower [dict get $device gate]]
-            set turns_off [expr {[dict get $device polarity] eq "p" ? 1 : 0}]
-            if {[dict exists $levels $gate] && [dict get $levels $gate] != $turns_off} continue
-            set device
-        }]
+# Nodes inside a cell that drive a gate, such as the first stage of a
+# buffer, are judged beside the outputs.
+proc inner_nodes {cell devices} {
+    set ports [lmap port [dict get $cell ports] {string tolower $port}]
+    set inner {}
+    foreach device $devices {
+        set gate [dict get $device gate]
+        if {[string tolower $gate] in $ports} continue
+        if {[lsearch -exact -nocase $inner $gate] >= 0} continue
+        lappend inner $gate
     }
-    return $off
+    return $inner
+}
+
+# The level of every gate node in state BITS, found by following the
+# channels that conduct from the supplies and the inputs until no gate
+# changes.
+proc node_levels {name cell devices bits} {
+    set known $::supply_levels
+    foreach input [dict get $cell inputs] bit [split $bits ""] {
+        dict set known [string tolower $input] $bit
+    }
+    set sources [dict keys $known]
+    set gates [lsort -unique [lmap device $devices {string tolower [dict get $device gate]}]]
+
+    while 1 {
+        set reached [dict create]
+        foreach source $sources {
+            set level [dict get $known $source]
+            set seen [dict create $source 1]
+            set queue [list $source]
+            while {[llength $queue] > 0} {
+                set queue [lassign $queue node]
+                foreach device $devices {
+                    set gate [string tolower [dict get $device gate]]
+                    set conducts [expr {[dict get $device polarity] eq "n" ? 1 : 0}]
+                    if {![dict exists $known $gate] || [dict get $known $gate] != $conducts} continue
+                    set ends [lmap end {drain source} {string tolower [dict get $device $end]}]
+                    set at [lsearch -exact $ends $node]
+                    if {$at < 0} continue
+                    set other [lindex $ends [expr {1 - $at}]]
+                    if {$other in $sources || [dict exists $seen $other]} continue
+                    dict set seen $other 1
+                    dict lappend reached $other $level
+                    lappend queue $other
+                }
+            }
+        }
+
+        set changed 0
+        foreach gate $gates {
+            if {[dict exists $known $gate] || ![dict exists $reached $gate]} continue
+            set levels [lsort -unique [dict get $reached $gate]]
+            if {[llength $levels] > 1} {
+                stop "$name: node $gate is driven to both rails in state [state_text [dict get $cell inputs] $bits]"
+            }
+            dict set known $gate [lindex $levels 0]
+            set changed 1
+        }
+        if {!$changed} break
+    }
+
+    foreach gate $gates {
+        if {![dict exists $known $gate]} {
+            stop "$name: node $gate has no driven level in state [state_text [dict get $cell inputs] $bits]"
+        }
+    }
+    return $known
+}
+
+# the level that NODE, an output or an inner node, should hold in state BITS
+proc node_level {cell found node bits} {
+    if {[lsearch -exact [dict get $cell outputs] $node] >= 0} {
+        return [expected_level $cell $node $bits]
+    }
+    dict get [dict get $found levels $bits] [string tolower $node]
 }
 
 # the kit's threshold mismatch of each model, in V um
@@ -304,6 +378,16 @@ proc probe_name {name bits device} {
     expr {$device eq "" ? "${name}_$bits" : "${name}_${bits}_$device"}
 }
 
+# An output is a net of the deck, and an inner node is read inside its
+# instance.
+proc probe_voltage {name cell bits device node} {
+    set probe [probe_name $name $bits $device]
+    if {[lsearch -exact [dict get $cell outputs] $node] >= 0} {
+        return "v([string tolower ${probe}_$node])"
+    }
+    return "v([string tolower x_$probe.$node])"
+}
+
 proc instance {name cell bits netlist_ports {device ""}} {
     set probe [probe_name $name $bits $device]
     set nodes [dict create]
@@ -346,22 +430,20 @@ proc deck {cells limits options} {
     set section [dict get $options section]
     set sigmas [dict get $options offset]
 
+    set cell_found [cell_devices $cells $netlist]
+
     # offset copies
     set copies {}
-    set shifted [dict create]
     if {$sigmas != 0} {
         set path [dict get $options mismatch]
         if {$path eq ""} {
             set path [file join [file dirname [dict get $options models]] continuous models_global.spice]
         }
         set figures [read_mismatch $path]
-        dict for {name found} [cell_devices $cells $netlist] {
-            set off [off_by_state [dict get $cells $name] [dict get $found devices]]
-            dict for {bits devices} $off {
-                dict set shifted $name $bits [lmap device $devices {dict get $device name}]
-            }
+        dict for {name found} $cell_found {
+            set off [concat {*}[dict values [dict get $found off]]]
             foreach device [dict get $found devices] {
-                if {$device ni [concat {*}[dict values $off]]} continue
+                if {$device ni $off} continue
                 set offset [gate_offset $device $sigmas $figures $path]
                 lappend copies [variant $name [dict get $found statements] $device $offset]
             }
@@ -386,22 +468,24 @@ proc deck {cells limits options} {
     set echoes {}
     set offset_echoes {}
     dict for {name cell} $cells {
+        set found [dict get $cell_found $name]
         foreach bits [states [dict get $cell inputs]] {
             puts [instance $name $cell $bits [dict get $ports $name]]
-            foreach output [dict get $cell outputs] {
-                set level [expected_level $cell $output $bits]
-                lappend echoes "  let voltage = v([string tolower ${name}_${bits}_$output])"
-                lappend echoes "  echo \"$name,$bits,[string tolower $output],\$temperature,\$&voltage,$level\" >> levels.csv"
+            foreach node [dict get $found nodes] {
+                set level [node_level $cell $found $node $bits]
+                lappend echoes "  let voltage = [probe_voltage $name $cell $bits "" $node]"
+                lappend echoes "  echo \"$name,$bits,[string tolower $node],\$temperature,\$&voltage,$level\" >> levels.csv"
             }
         }
         if {$sigmas == 0} continue
         foreach bits [states [dict get $cell inputs]] {
-            foreach device [dict get $shifted $name $bits] {
+            foreach device [dict get $found off $bits] {
+                set device [dict get $device name]
                 puts [instance $name $cell $bits [dict get $ports $name] $device]
-                foreach output [dict get $cell outputs] {
-                    set level [expected_level $cell $output $bits]
-                    set fields [list $name $bits [string tolower $output] [string tolower $device] [format %g $sigmas]]
-                    lappend offset_echoes "  let voltage = v([string tolower [probe_name $name $bits $device]_$output])"
+                foreach node [dict get $found nodes] {
+                    set level [node_level $cell $found $node $bits]
+                    set fields [list $name $bits [string tolower $node] [string tolower $device] [format %g $sigmas]]
+                    lappend offset_echoes "  let voltage = [probe_voltage $name $cell $bits $device $node]"
                     lappend offset_echoes "  echo \"[join $fields ,],\$temperature,\$&voltage,$level\" >> levels_offset.csv"
                 }
             }
@@ -428,10 +512,9 @@ proc deck {cells limits options} {
 
 # report
 
-# points of one section, where OFFSET holds the sigmas and the shifted
-# devices of each cell and state for the offset file, and is empty for
-# the nominal one
-proc read_section {path columns cells temperatures offset measured_name} {
+# points of one section, where OFFSET holds the sigmas for the offset file
+# and is empty for the nominal one
+proc read_section {path columns cell_found temperatures offset measured_name} {
     upvar $measured_name measured
     set unreadable {}
     set lines [split [string trimright [read_text $path] \n] \n]
@@ -448,17 +531,18 @@ proc read_section {path columns cells temperatures offset measured_name} {
         set cell [dict get $row cell]
         set bits [dict get $row state]
         set temperature [dict get $row temperature]
-        if {![dict exists $cells $cell]
-            || $bits ni [states [dict get $cells $cell inputs]]
-            || [set output [lsearch -inline -exact -nocase [dict get $cells $cell outputs] [dict get $row output]]] eq ""
+        if {![dict exists $cell_found $cell]
+            || ![dict exists $cell_found $cell off $bits]
+            || [set node [lsearch -inline -exact -nocase [dict get $cell_found $cell nodes] [dict get $row node]]] eq ""
             || ![is_number $temperature]
             || [format %g $temperature] ni $temperatures} {
             lappend unreadable "line $number names no point of the bench: $line"
             continue
         }
-        set key [list $cell $bits $output]
+        set key [list $cell $bits $node]
         if {[dict size $offset] > 0} {
-            set device [lsearch -inline -exact -nocase [dict get $offset shifted $cell $bits] [dict get $row device]]
+            set shifted [lmap device [dict get $cell_found $cell off $bits] {dict get $device name}]
+            set device [lsearch -inline -exact -nocase $shifted [dict get $row device]]
             if {$device eq ""} {
                 lappend unreadable "line $number names no device shifted in its state: $line"
                 continue
@@ -480,39 +564,37 @@ proc read_section {path columns cells temperatures offset measured_name} {
     return $unreadable
 }
 
-# The worst level of one point over PROBES, each a state and a shifted
-# device or none, as its distance from the rail in percent of VDD, or else
-# the reason that the point failed.
-proc worst_level {name cell probes points temperature vdd} {
+# The worst level of NODE at one point over PROBES, each a state and a
+# shifted device or none, as its distance from the rail in percent of VDD,
+# or else the reason that the point failed.
+proc worst_level {name cell found node probes points temperature vdd} {
     set worst ""
     foreach probe $probes {
         lassign $probe bits device
         set state [state_text [dict get $cell inputs] $bits]
         set where [expr {$device eq "" ? "state $state" : "state $state, device $device"}]
-        foreach output [dict get $cell outputs] {
-            set key [list $name $bits $output]
-            if {$device ne ""} {
-                lappend key $device
-            }
-            lappend key $temperature
-            if {![dict exists $points $key]} {
-                return [list "missing $where" ""]
-            }
-            lassign [dict get $points $key] voltage level
-            if {$voltage eq ""} {
-                return [list "missing value in $where" ""]
-            }
-            if {![is_number $voltage]} {
-                return [list "not a number in $where: $voltage" ""]
-            }
-            set expected [expected_level $cell $output $bits]
-            if {$level ne $expected} {
-                return [list "level $level in $where, where the function gives $expected" ""]
-            }
-            set distance [expr {100.0 * abs($voltage - $level * $vdd) / $vdd}]
-            if {$worst eq "" || $distance > [lindex $worst 0]} {
-                set worst [list $distance $state $output $device $level $voltage]
-            }
+        set key [list $name $bits $node]
+        if {$device ne ""} {
+            lappend key $device
+        }
+        lappend key $temperature
+        if {![dict exists $points $key]} {
+            return [list "missing $where" ""]
+        }
+        lassign [dict get $points $key] voltage level
+        if {$voltage eq ""} {
+            return [list "missing value in $where" ""]
+        }
+        if {![is_number $voltage]} {
+            return [list "not a number in $where: $voltage" ""]
+        }
+        set expected [node_level $cell $found $node $bits]
+        if {$level ne $expected} {
+            return [list "level $level in $where, where the netlist gives $expected" ""]
+        }
+        set distance [expr {100.0 * abs($voltage - $level * $vdd) / $vdd}]
+        if {$worst eq "" || $distance > [lindex $worst 0]} {
+            set worst [list $distance $state $device $level $voltage]
         }
     }
     if {$worst eq ""} {
@@ -521,9 +603,9 @@ proc worst_level {name cell probes points temperature vdd} {
     return [list "" $worst]
 }
 
-# one table of every cell, section and temperature
-proc judge_table {cells probes sections temperatures void measured judge listed bound vdd with_device} {
-    set header [list cell section temp_c worst_state output level voltage_v pct_of_vdd verdict]
+# one table of every cell, section, temperature and judged node
+proc judge_table {cells cell_found probes sections temperatures void measured judge listed bound vdd with_device} {
+    set header [list cell section temp_c node worst_state level voltage_v pct_of_vdd verdict]
     if {$with_device} {
         set header [linsert $header 5 device]
     }
@@ -531,48 +613,52 @@ proc judge_table {cells probes sections temperatures void measured judge listed 
     set counts [dict create points 0 pass 0 past 0 listed 0 stale 0 failed 0]
     set worst ""
     dict for {name cell} $cells {
+        set found [dict get $cell_found $name]
         foreach section $sections {
             foreach temperature $temperatures {
-                dict incr counts points
-                set point [list $name $section $temperature]
-                if {[dict exists $void $section]} {
-                    set failure [dict get $void $section]
-                } else {
-                    set points [expr {[dict exists $measured $section] ? [dict get $measured $section] : {}}]
-                    lassign [worst_level $name $cell [dict get $probes $name] $points $temperature $vdd] failure row_worst
-                }
-                if {$failure ne ""} {
-                    dict incr counts failed
-                    lappend lines [concat $point [lrepeat [expr {[llength $header] - 4}] -] [list $failure]]
-                    continue
-                }
-
-                lassign $row_worst distance state output device level voltage
-                set is_listed [expr {[join $point /] in $listed}]
-                if {!$judge} {
-                    set verdict measured
-                } elseif {$distance > $bound} {
-                    dict incr counts past
-                    if {$is_listed} {
-                        dict incr counts listed
-                        set verdict "past the bound, listed in signoff/pending"
+                foreach node [dict get $found nodes] {
+                    dict incr counts points
+                    set point [list $name $section $temperature $node]
+                    if {[dict exists $void $section]} {
+                        set failure [dict get $void $section]
                     } else {
-                        set verdict "past the bound"
+                        set points [expr {[dict exists $measured $section] ? [dict get $measured $section] : {}}]
+                        lassign [worst_level $name $cell $found $node [dict get $probes $name] $points $temperature $vdd] \
+                            failure row_worst
                     }
-                } elseif {$is_listed} {
-                    dict incr counts stale
-                    set verdict "pass, but listed in signoff/pending"
-                } else {
-                    dict incr counts pass
-                    set verdict pass
-                }
-                set row [concat $point [list $state $output $level [format %.6g $voltage] [format %.3f $distance] $verdict]]
-                if {$with_device} {
-                    set row [linsert $row 5 $device]
-                }
-                lappend lines $row
-                if {$worst eq "" || $distance > [lindex $worst 0]} {
-                    set worst [list $distance $name $section $temperature $state $output $device]
+                    if {$failure ne ""} {
+                        dict incr counts failed
+                        lappend lines [concat $point [lrepeat [expr {[llength $header] - 5}] -] [list $failure]]
+                        continue
+                    }
+
+                    lassign $row_worst distance state device level voltage
+                    set is_listed [expr {[join $point /] in $listed}]
+                    if {!$judge} {
+                        set verdict measured
+                    } elseif {$distance > $bound} {
+                        dict incr counts past
+                        if {$is_listed} {
+                            dict incr counts listed
+                            set verdict "past the bound, listed in signoff/pending"
+                        } else {
+                            set verdict "past the bound"
+                        }
+                    } elseif {$is_listed} {
+                        dict incr counts stale
+                        set verdict "pass, but listed in signoff/pending"
+                    } else {
+                        dict incr counts pass
+                        set verdict pass
+                    }
+                    set row [concat $point [list $state $level [format %.6g $voltage] [format %.3f $distance] $verdict]]
+                    if {$with_device} {
+                        set row [linsert $row 5 $device]
+                    }
+                    lappend lines $row
+                    if {$worst eq "" || $distance > [lindex $worst 0]} {
+                        set worst [list $distance $name $section $temperature $state $node $device]
+                    }
                 }
             }
         }
@@ -595,33 +681,28 @@ proc report {cells limits options results} {
     set sections [dict get $options sections]
     set temperatures [lmap temperature [dict get $options temperatures] {format %g $temperature}]
 
+    set netlist [dict get $options netlist]
+    if {$netlist eq ""} {
+        stop "report needs the -netlist of the deck"
+    }
+    if {![file exists $netlist]} {
+        stop "no netlist $netlist"
+    }
+    set cell_found [cell_devices $cells $netlist]
+
     # states, and the devices shifted in each
     set probes [dict create]
-    dict for {name cell} $cells {
-        dict set probes $name [lmap bits [states [dict get $cell inputs]] {list $bits ""}]
-    }
-    set offset [dict create]
-    if {$sigmas != 0} {
-        set netlist [dict get $options netlist]
-        if {$netlist eq ""} {
-            stop "report -offset needs the -netlist of the deck"
-        }
-        if {![file exists $netlist]} {
-            stop "no netlist $netlist"
-        }
-        set offset_probes [dict create]
-        dict set offset sigmas $sigmas
-        dict for {name found} [cell_devices $cells $netlist] {
-            dict set offset_probes $name {}
-            dict for {bits devices} [off_by_state [dict get $cells $name] [dict get $found devices]] {
-                set names [lmap device $devices {dict get $device name}]
-                dict set offset shifted $name $bits $names
-                foreach device $names {
-                    dict lappend offset_probes $name [list $bits $device]
-                }
+    set offset_probes [dict create]
+    dict for {name found} $cell_found {
+        dict set probes $name [lmap bits [dict keys [dict get $found off]] {list $bits ""}]
+        dict set offset_probes $name {}
+        dict for {bits devices} [dict get $found off] {
+            foreach device $devices {
+                dict lappend offset_probes $name [list $bits [dict get $device name]]
             }
         }
     }
+    set offset [expr {$sigmas != 0 ? [dict create sigmas $sigmas] : {}}]
 
     # read every section
     set messages {}
@@ -642,7 +723,7 @@ proc report {cells limits options results} {
             dict set void $section "no output file"
         } else {
             set points [dict create]
-            foreach message [read_section $path $::columns $cells $temperatures {} points] {
+            foreach message [read_section $path $::columns $cell_found $temperatures {} points] {
                 lappend messages "results: $section: $message"
                 dict set void $section "unreadable results"
             }
@@ -656,16 +737,16 @@ proc report {cells limits options results} {
             continue
         }
         set points [dict create]
-        foreach message [read_section $path $::offset_columns $cells $temperatures $offset points] {
+        foreach message [read_section $path $::offset_columns $cell_found $temperatures $offset points] {
             lappend messages "results: $section: [file tail $path] $message"
             dict set offset_void $section "unreadable offset results"
         }
         dict set offset_measured $section $points
     }
 
-    # judge every cell, section and temperature
+    # judge every cell, section, temperature and node
     set listed [expr {$judge ? [pending_keys [dict get $options judge] levels] : {}}]
-    lassign [judge_table $cells $probes $sections $temperatures $void $measured $judge $listed $bound $vdd no] \
+    lassign [judge_table $cells $cell_found $probes $sections $temperatures $void $measured $judge $listed $bound $vdd no] \
         lines counts worst
     set failed [dict get $counts failed]
     set points [dict get $counts points]
@@ -673,7 +754,7 @@ proc report {cells limits options results} {
     print_table $lines
     if {$sigmas != 0} {
         set listed [expr {$judge ? [pending_keys [dict get $options judge] levels_mismatch] : {}}]
-        lassign [judge_table $cells $offset_probes $sections $temperatures $offset_void $offset_measured \
+        lassign [judge_table $cells $cell_found $offset_probes $sections $temperatures $offset_void $offset_measured \
             $judge $listed $bound $vdd yes] offset_lines offset_counts offset_worst
         incr failed [dict get $offset_counts failed]
         incr points [dict get $offset_counts points]
@@ -700,12 +781,12 @@ proc report {cells limits options results} {
         puts "$figures not given, since $failed of $points points failed"
         exit 1
     }
-    lassign $worst distance name section temperature state output
-    puts "worst: $name at $section $temperature C, state $state, output $output"
+    lassign $worst distance name section temperature state node
+    puts "worst: $name at $section $temperature C, state $state, node $node"
     puts "worst_pct = [format %.3f $distance]"
     if {$sigmas != 0} {
-        lassign $offset_worst distance name section temperature state output device
-        puts "worst with the offset: $name at $section $temperature C, state $state, output $output, device $device"
+        lassign $offset_worst distance name section temperature state node device
+        puts "worst with the offset: $name at $section $temperature C, state $state, node $node, device $device"
         puts "worst_mismatch_pct = [format %.3f $distance]"
     }
     if {$judge && $missed} {
