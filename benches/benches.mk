@@ -30,10 +30,18 @@ else \
 fi
 endef
 
+# show the fresh report of $1 and compare it with the committed one
+# A difference fails the target, and a failed bench keeps its own status.
+define report_compare
+cat $(bench_build)/$1/report; \
+$(TCLSH) benches/compare_report.tcl benches/$1.report $(bench_build)/$1/report || [ $$status -ne 0 ] || status=1; \
+exit $$status
+endef
+
 # write the comparison report, then fail if the comparison failed
 define bench_report
 @{ echo "Written by make $1."; $(TCLSH) benches/compare_table.tcl -pending signoff/pending -name $1 $2 $(bench_build)/$1; } > $(bench_build)/$1/report; \
-status=$$?; cp $(bench_build)/$1/report benches/$1.report; cat benches/$1.report; exit $$status
+status=$$?; $(call report_compare,$1)
 endef
 
 bench_inputs := benches/spiceinit benches/benches.mk
@@ -120,7 +128,7 @@ $(levels_results): $(bench_build)/levels/%/levels.csv: $(levels_schematic) $(lev
 levels: $(levels_results)
 	@{ echo "Written by make levels."; $(levels_report) -netlist $(levels_schematic) -judge signoff/pending \
 		$(bench_build)/levels; } > $(bench_build)/levels/report; \
-	status=$$?; cp $(bench_build)/levels/report benches/levels.report; cat benches/levels.report; exit $$status
+	status=$$?; $(call report_compare,levels)
 
 # any netlist into any folder, for the command of signoff's bench levels
 ifneq ($(LEVELS_DIR),)
@@ -160,7 +168,7 @@ endef
 define deck_report
 @{ echo "Written by make $1."; $(TCLSH) benches/spec_report.tcl -limits signoff/ovel_lv.limits.toml \
 	-bench $2 -figures "$3" -corners "$4" -judge $5 $(bench_build)/$1; } > $(bench_build)/$1/report; \
-status=$$?; cp $(bench_build)/$1/report benches/$1.report; cat benches/$1.report; exit $$status
+status=$$?; $(call report_compare,$1)
 endef
 
 deck_inputs := benches/spec_report.tcl signoff/ovel_lv.limits.toml $(bench_inputs)
@@ -229,6 +237,17 @@ fill_own: $(fill_own_results) $(deck_inputs)
 
 benches: model_load device_iv nand3_pullup_levels fo4_plan levels fo4 fo4_hd tap_own fill_own
 
-.PHONY: device_iv nand3_pullup_levels fo4_plan model_load levels levels_netlist fo4 fo4_hd tap_own fill_own benches
+# copy the fresh reports over the committed ones after a deliberate change
+# Every named report is checked before any is copied, so that a missing run
+# leaves the committed reports as they were.
+REPORTS ?= device_iv nand3_pullup_levels fo4_plan levels fo4 fo4_hd tap_own fill_own
+
+reports:
+	@for name in $(REPORTS); do \
+		[ -f $(bench_build)/$$name/report ] || { echo "no fresh report $(bench_build)/$$name/report, run make $$name" >&2; exit 1; }; \
+	done
+	@for name in $(REPORTS); do cp $(bench_build)/$$name/report benches/$$name.report || exit 1; echo "benches/$$name.report"; done
+
+.PHONY: device_iv nand3_pullup_levels fo4_plan model_load levels levels_netlist fo4 fo4_hd tap_own fill_own benches reports
 
 .DEFAULT_GOAL := $(bench_default_goal)

@@ -260,8 +260,8 @@ the stage under test drives four inverters, each loaded by four more.
 Bench fo4_hd runs that chain and the same chain of the kit's
 sky130_fd_sc_hd__inv_1 side by side. Bench tap forces 1 uA through each of
 the tap's ties. ``make fo4``, ``make fo4_hd`` and ``make tap_own`` run the
-same decks outside sign-off and write benches/fo4.report,
-benches/fo4_hd.report and benches/tap_own.report.
+same decks outside sign-off and compare their reports with the committed
+benches/fo4.report, benches/fo4_hd.report and benches/tap_own.report.
 
 ==============  ================================  =============  =============
 bench           figure                            tt_025C_0v50   ss_n40C_0v50

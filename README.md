@@ -56,12 +56,17 @@ Other targets:
 | `make benches` | every ngspice bench below |
 | `make model_load` | the time ngspice takes to load the kit's combined model library |
 | `make device_iv`, `make nand3_pullup_levels`, `make fo4_plan` | the kit's devices at the schematic level against the tables of the ovel_lv architecture, section Devices and corners |
-| `make levels` | the static output level of every logic cell at the kit's five sections and three temperatures, nominal and with each off device in turn 3 sigma of the kit's threshold mismatch toward leakage |
+| `make levels` | the static level of every output of every logic cell, and of every node inside it that drives a gate, at the kit's five sections and three temperatures, nominal and with each off device in turn 3 sigma of the kit's threshold mismatch toward leakage |
 | `make fo4`, `make fo4_hd` | the FO4 stage of the extracted inv_1, alone and beside the kit's sky130_fd_sc_hd__inv_1 |
 | `make tap_own` | the tap's ties in Magic's own extraction |
+| `make reports`, `make reports REPORTS="..."` | copies the fresh bench reports in build/benches over the committed ones in benches/ after a deliberate change, all of them or those named |
 | `make study` | the sizing study's devices, unit inverter, pull-up length search, fanout-4 stage of every cell and Elmore estimates of the NAND3 (`make study_devices`, `make study_inverters`, `make study_pullup_length`, `make study_sizing`, `make study_elmore`), which rewrite study/results and the tables of doc/sizing_study.rst and are not run by `make test` |
 | `make platform`, `make block`, `make block_function` | the library's OpenROAD platform and the routed block, described in Routed block |
 | `make signoff` | the whole sign-off |
+
+### Bench reports
+
+The reports of device_iv, nand3_pullup_levels, fo4_plan, levels, fo4, fo4_hd, tap_own and fill_own are committed as benches/NAME.report, each written by `make NAME` and headed by that command. A bench target writes its fresh report to build/benches/NAME/report, never to the committed file, and then compares the two. The target fails when the reports differ in line count or in any word, except that a number may differ by one unit of its last digit as printed in the committed report, and a bench that fails its own judgement still fails. CI runs every bench in `make test`, so each committed report is compared with a fresh run. The fresh report stays in build/benches when the comparison fails, and after a deliberate change `make reports` copies it over the committed one.
 
 ## Sign-off
 
