@@ -17,7 +17,8 @@ platform: $(PLATFORM_DIR)/config.mk
 # so that a failed build leaves no platform. The KLayout technology comes from
 # the hd platform, because the hs one names its LEF and DEF layer options in
 # a form that KLayout 0.30 ignores, and its GDS then carries the routing on
-# unnamed layers such as 5/0 for met1.
+# unnamed layers such as 5/0 for met1. Its base path is left empty, so that
+# KLayout reads ovel_lv.lyp beside the .lyt wherever the platform is copied.
 $(PLATFORM_DIR)/config.mk: $(PLATFORM_SOURCES) $(PLATFORM_LEFS) $(PLATFORM_GDS) $(PLATFORM_LIB)
 	@rm -rf $(PLATFORM_DIR) $(PLATFORM_DIR).part
 	@mkdir -p $(PLATFORM_DIR).part/lef $(PLATFORM_DIR).part/lib $(PLATFORM_DIR).part/gds
@@ -27,7 +28,7 @@ $(PLATFORM_DIR)/config.mk: $(PLATFORM_SOURCES) $(PLATFORM_LEFS) $(PLATFORM_GDS) 
 	@$(if $(PLATFORM_GDS),cp $(PLATFORM_GDS) $(PLATFORM_DIR).part/gds/)
 	@cp $(HIGH_SPEED)/setRC.tcl $(HIGH_SPEED)/rcx_patterns.rules $(PLATFORM_DIR).part/
 	@cp $(HIGH_DENSITY)/sky130hd.lyp $(PLATFORM_DIR).part/ovel_lv.lyp
-	@sed -e 's|sky130hd\.lyp|ovel_lv.lyp|' -e 's|<base-path>.*</base-path>|<base-path>$(PLATFORM_DIR)/</base-path>|' \
+	@sed -e 's|sky130hd\.lyp|ovel_lv.lyp|' -e 's|<base-path>.*</base-path>|<base-path></base-path>|' \
 		$(HIGH_DENSITY)/sky130hd.lyt > $(PLATFORM_DIR).part/ovel_lv.lyt
 	@cp block/platform/pdn.tcl block/platform/tapcell.tcl block/platform/make_tracks.tcl block/platform/config.mk $(PLATFORM_DIR).part/
 	@block/platform/kit_names.sh $(PLATFORM_DIR).part

@@ -42,6 +42,14 @@ names its LEF and DEF options in a form that KLayout 0.30 no longer reads, so
 the merged GDS carried the routing on unnamed layers (met1 on 5/0), and
 signoff's LVS of the block found its ports unconnected.
 
+The technology's base path is empty, so KLayout takes ovel_lv.lyp from the
+folder that holds ovel_lv.lyt, wherever the platform is copied. The flow's
+GDS step reads neither the base path nor the layer properties, and
+tests/test_platform_copy.sh runs that step from a copy whose first folder is
+gone. The flow's klayout_ targets load the flow's own copy of the technology
+from the block's objects folder, which holds no ovel_lv.lyp, so they find no
+layer properties.
+
 The platform names no kit cell. It has no adder, latch or clock-gate map.
 Its tap is ovel_lv__tapvpwrvgnd_1, which tapcell.tcl places at a distance
 of 14 um in a checkerboard. In the central block every other row holds taps

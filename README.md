@@ -36,6 +36,8 @@ A flow reads the library as it reads the kit's own. The technology LEF is built 
 
 Rows must start at a multiple of 0.37 um in y, on a horizontal met1 track line, so that every pin holds a track crossing (Cell template, section Pins). The tap ovel_lv__tapvpwrvgnd_1 ties the wells and is placed at most 14 um apart. The platform's power grid serves a core of at least 6.40 by 6.40 um and stops with a message naming that least core below it (Routed block, section Power grid).
 
+The flow sizes the core from the netlist alone, and global placement then puts an ovel_lv__buf_2 on every port, so a netlist of a few cells can overfill its core at the central block's CORE_UTILIZATION of 30. A six-cell netlist from RTL, run outside the project, stopped in global placement with GPL-0301 at 40 and at 30 and routed at 15. The project's own small case, the eleven-cell netlist tests/cases/block/compare2.v with six port buffers, stopped with GPL-0301 at 40, where the buffers took the placement's utilization from 63% to 111%, and routed without violations at 35, 30, 20, 15 and 10 (OR_SEED 42, commit 3546c7e). Start such a block at 15 or less.
+
 Two corners have Liberty, tt_025C_0v50 for typical timing and ss_n40C_0v50, where the library is slowest, for setup. There is no fast corner for hold analysis yet. ovel_lv__buf_2 is the platform's buffer and ABC driver, so Yosys maps RTL onto the library with its default `abc -liberty` script, and the flow's repair steps buffer ports and nets. No tie cell is drawn yet, so the flow cannot repair tie fanout. ovel_lv__fill_1 fills every gap in a row. The Verilog view reads in Yosys with or without `-specify`, and in Icarus with `-gspecify`.
 
 ## Commands
