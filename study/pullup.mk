@@ -6,9 +6,11 @@ pullup_inputs := study/pullup.tcl study/bins.tcl study/schematic.tcl study/table
 pullup_levels = -sections "$(levels_sections)" -temperatures "$(levels_temperatures)" -offset $(levels_offset)
 
 # schematic variants, one run a pull-up length
-# The operating point's time grows faster than the deck. A trial deck of a
-# quarter of the variants took 117 s for one temperature, while a deck of
-# one length, a seventh of them, takes about 75 s for all three.
+# The operating point's time grows faster than the deck. In the search's
+# first runs, a trial deck of a quarter of the variants took 117 s for one
+# temperature, while a deck of one length, a seventh of them, took about
+# 75 s for all three. A deck of one length now holds a variant for each
+# stage and arrangement, eighteen in all, and takes 260 to 370 s.
 define pullup_length
 $(pullup_build)/schematic/$1/variants.csv: $(wildcard cells/*/*.cdl) $(pullup_inputs)
 	@mkdir -p $$(@D)

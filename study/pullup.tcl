@@ -4,11 +4,13 @@ source [file join [file dirname [info script]] schematic.tcl]
 source [file join [file dirname [info script]] tables.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set variant_columns {variant cell series_l_um chains pullup_w_um pullup_l_um}
+set supplies {VPWR VGND}
+set variant_columns {variant cell stage series_l_um chains pullup_w_um pullup_l_um drawn_pullup_l_um}
 set figure_columns {variant nominal_pct mismatch_pct worst}
 
+# Lengths keep two decimals, and a third where the kit's 5 nm grid needs it.
 proc format_length {length} {
-    format %.2f $length
+    regsub {(\.\d\d)0$} [format %.3f $length] {\1}
 }
 
 # lengths in nm keep the variant names free of dots
@@ -22,52 +24,118 @@ proc write_lines {path lines} {
     close $channel
 }
 
-proc is_series {device ports} {
-    expr {[dict get $device drain] ni $ports || [dict get $device source] ni $ports}
-}
+# stages and chains
 
-# Chains are the groups of series n-channel devices that share inner nodes,
-# in the order of their first device.
-proc chains {devices ports} {
-    set group [dict create]
-    set chains {}
-    foreach device $devices {
-        if {[device_kind $device] ne "n" || ![is_series $device $ports]} continue
-        set inner [lmap node [list [dict get $device drain] [dict get $device source]] {
-            if {$node in $ports} continue
-            set node
-        }]
-        set joined {}
-        foreach node $inner {
-            if {[dict exists $group $node]} {
-                lappend joined [dict get $group $node]
-            }
-        }
-        set joined [lsort -unique -integer $joined]
+# Items that share a node form one group, and the groups come in the order
+# of their first item. NODES holds each item's joining nodes.
+proc connected {nodes} {
+    set owner [dict create]
+    set groups {}
+    set item -1
+    foreach item_nodes $nodes {
+        incr item
+        set joined [lsort -unique -integer [lmap node $item_nodes {
+            if {![dict exists $owner $node]} continue
+            dict get $owner $node
+        }]]
         if {[llength $joined] == 0} {
-            set index [llength $chains]
-            lappend chains [list [dict get $device name]]
+            set group [llength $groups]
+            lappend groups [list $item]
         } else {
-            set index [lindex $joined 0]
-            lset chains $index [concat [lindex $chains $index] [list [dict get $device name]]]
+            set group [lindex $joined 0]
+            lset groups $group [concat [lindex $groups $group] $item]
             foreach other [lrange $joined 1 end] {
-                lset chains $index [concat [lindex $chains $index] [lindex $chains $other]]
-                lset chains $other {}
-                dict for {node owner} $group {
-                    if {$owner == $other} {
-                        dict set group $node $index
+                lset groups $group [concat [lindex $groups $group] [lindex $groups $other]]
+                lset groups $other {}
+                dict for {node previous} $owner {
+                    if {$previous == $other} {
+                        dict set owner $node $group
                     }
                 }
             }
         }
-        foreach node $inner {
-            dict set group $node $index
+        foreach node $item_nodes {
+            dict set owner $node $group
         }
     }
-    lmap chain $chains {
-        if {[llength $chain] == 0} continue
-        set chain
+    lmap group $groups {
+        if {[llength $group] == 0} continue
+        lsort -integer $group
     }
+}
+
+proc channel_nodes {device ends} {
+    lmap node [list [dict get $device drain] [dict get $device source]] {
+        if {$node in $ends} continue
+        set node
+    }
+}
+
+# A stage is a channel-connected group of devices, joined through drain and
+# source nodes other than the supplies, and is named by its output, the one
+# node of the group that both an n-channel and a p-channel device touch.
+proc stages {name devices} {
+    set stages {}
+    foreach group [connected [lmap device $devices {channel_nodes $device $::supplies}]] {
+        set members [lmap index $group {lindex $devices $index}]
+        set touched [dict create n {} p {}]
+        foreach device $members {
+            dict lappend touched [device_kind $device] {*}[channel_nodes $device $::supplies]
+        }
+        set outputs [lmap node [lsort -unique [dict get $touched n]] {
+            if {$node ni [dict get $touched p]} continue
+            set node
+        }]
+        set names [join [lmap device $members {dict get $device name}] {, }]
+        if {[llength $outputs] == 0} {
+            stop "$name: the stage of $names has no node that both an n-channel and a p-channel device touch"
+        }
+        if {[llength $outputs] > 1} {
+            stop "$name: the stage of $names has [llength $outputs] nodes that both an n-channel and a p-channel device touch ([join $outputs {, }]), where a stage has one output"
+        }
+        lappend stages [dict create output [lindex $outputs 0] devices $members]
+    }
+    return $stages
+}
+
+# An n-channel device is in series when its drain or source is a node of
+# its stage other than the output and the supplies.
+proc is_series {device output} {
+    expr {[device_kind $device] eq "n" && [llength [channel_nodes $device [concat $output $::supplies]]] > 0}
+}
+
+proc series_devices {stage} {
+    lmap device [dict get $stage devices] {
+        if {![is_series $device [dict get $stage output]]} continue
+        set device
+    }
+}
+
+# the names of each chain of series devices, which share inner nodes
+proc chains {stage} {
+    set ends [concat [dict get $stage output] $::supplies]
+    set series [series_devices $stage]
+    lmap group [connected [lmap device $series {channel_nodes $device $ends}]] {
+        lmap index $group {dict get [lindex $series $index] name}
+    }
+}
+
+proc series_text {stage} {
+    set lengths [lsort -unique -real [lmap device [series_devices $stage] {dict get $device parameters l}]]
+    expr {[llength $lengths] ? [join $lengths /] : "-"}
+}
+
+# the one width or length of a stage's pull-ups
+proc pullup_size {name stage key} {
+    set values [lsort -unique -real [lmap device [dict get $stage devices] {
+        if {[device_kind $device] ne "p"} continue
+        dict get $device parameters $key
+    }]]
+    if {[llength $values] != 1} {
+        set what [dict get {w widths l lengths} $key]
+        stop "$name: the pull-ups of stage [dict get $stage output] have [llength $values] $what ([join $values {, }]), and the search takes one a stage"
+    }
+    lindex $values 0
 }
 
 proc write_variant {folder name cell_text ports devices} {
@@ -92,9 +160,11 @@ proc write_variant {folder name cell_text ports devices} {
 
 # variants
 
-# Every logic cell is written at each pull-up length as drawn, and a cell
-# with series n-channel devices also with those devices at the series
-# length, with all its chains and with one chain fewer.
+# Each stage of every logic cell is written at each pull-up length with the
+# other stages as drawn. A stage with series n-channel devices is also
+# written with those devices at the series length, with all its chains and
+# with one chain fewer. Variant names carry the stage in lower case, as
+# ngspice lowers the names of subcircuits.
 proc variants {cells options} {
     set folder [dict get $options cells]
     set out [dict get $options out]
@@ -112,51 +182,49 @@ proc variants {cells options} {
     dict for {name cell} $cells {
         lassign [read_schematic [file join $folder $name $name.cdl]] ports devices
         set cell_text [read_text [file join $folder $name cell.tcl]]
-        set drawn_chains [chains $devices $ports]
-        set drawn_lengths [lsort -unique [lmap device $devices {
-            if {[device_kind $device] ne "n" || ![is_series $device $ports]} continue
-            dict get $device parameters l
-        }]]
-        set widths [lsort -unique -real [lmap device $devices {
-            if {[device_kind $device] ne "p"} continue
-            dict get $device parameters w
-        }]]
-        if {[llength $widths] != 1} {
-            stop "$name: the pull-ups have [llength $widths] widths ($widths), and the search takes one"
-        }
 
-        set arrangements [list [list "" [llength $drawn_chains]]]
-        if {[llength $drawn_chains] > 0} {
-            lappend arrangements [list $series_length [llength $drawn_chains]]
-        }
-        if {[llength $drawn_chains] > 1} {
-            lappend arrangements [list $series_length [expr {[llength $drawn_chains] - 1}]]
-        }
+        foreach stage [stages $name $devices] {
+            set output [dict get $stage output]
+            set prefix ${name}__[string tolower $output]
+            set members [lmap device [dict get $stage devices] {dict get $device name}]
+            set width [pullup_size $name $stage w]
+            set drawn_length [pullup_size $name $stage l]
+            set drawn_chains [chains $stage]
 
-        foreach arrangement $arrangements {
-            lassign $arrangement series count
-            set dropped [concat {*}[lrange $drawn_chains $count end]]
-            foreach length $lengths {
-                set variant ${name}__pullup[length_code $length]
-                if {$series ne ""} {
-                    set variant ${name}__series[length_code $series]_chains${count}__pullup[length_code $length]
-                }
-                set changed {}
-                foreach device $devices {
-                    if {[dict get $device name] in $dropped} continue
-                    if {[device_kind $device] eq "p"} {
-                        dict set device parameters l $length
-                    } elseif {$series ne "" && [is_series $device $ports]} {
-                        dict set device parameters l $series
+            set arrangements [list [list "" [llength $drawn_chains]]]
+            if {[llength $drawn_chains] > 0} {
+                lappend arrangements [list $series_length [llength $drawn_chains]]
+            }
+            if {[llength $drawn_chains] > 1} {
+                lappend arrangements [list $series_length [expr {[llength $drawn_chains] - 1}]]
+            }
+
+            foreach arrangement $arrangements {
+                lassign $arrangement series count
+                set dropped [concat {*}[lrange $drawn_chains $count end]]
+                foreach length $lengths {
+                    set variant ${prefix}__pullup[length_code $length]
+                    if {$series ne ""} {
+                        set variant ${prefix}__series[length_code $series]_chains${count}__pullup[length_code $length]
                     }
-                    lappend changed $device
+                    set changed {}
+                    foreach device $devices {
+                        set device_name [dict get $device name]
+                        if {$device_name in $dropped} continue
+                        if {$device_name in $members} {
+                            if {[device_kind $device] eq "p"} {
+                                dict set device parameters l $length
+                            } elseif {$series ne "" && [is_series $device $output]} {
+                                dict set device parameters l $series
+                            }
+                        }
+                        lappend changed $device
+                    }
+                    write_variant [file join $out cells] $variant $cell_text $ports $changed
+                    set shown_series [expr {$series eq "" ? [series_text $stage] : $series}]
+                    lappend rows [join [list $variant $name $output $shown_series $count $width \
+                        [format_length $length] [format_length $drawn_length]] ,]
                 }
-                write_variant [file join $out cells] $variant $cell_text $ports $changed
-                set shown_series [expr {$series eq "" ? [join $drawn_lengths /] : $series}]
-                if {$shown_series eq ""} {
-                    set shown_series -
-                }
-                lappend rows [join [list $variant $name $shown_series $count $widths [format_length $length]] ,]
             }
         }
     }
@@ -166,8 +234,9 @@ proc variants {cells options} {
 
 # per-variant figures
 
-# Each variant's lines are copied out of every section's results into a
-# folder of its own, so that the levels report judges that cell alone.
+# Each variant's lines are copied out of every file of every section's
+# results into a folder of its own, so that the levels report judges that
+# cell alone.
 proc split_results {results variant folder sections} {
     foreach section $sections {
         set from [file join $results $section]
@@ -176,9 +245,7 @@ proc split_results {results variant folder sections} {
         if {[file exists [file join $from ngspice.out]]} {
             file copy -force [file join $from ngspice.out] $to
         }
-        foreach file {levels.csv levels_offset.csv} {
-            set path [file join $from $file]
-            if {![file exists $path]} continue
+        foreach path [glob -nocomplain -directory $from *.csv] {
             set lines [split [string trimright [read_text $path] \n] \n]
             set kept [list [lindex $lines 0]]
             foreach line [lrange $lines 1 end] {
@@ -186,22 +253,25 @@ proc split_results {results variant folder sections} {
                     lappend kept $line
                 }
             }
-            write_lines [file join $to $file] $kept
+            write_lines [file join $to [file tail $path]] $kept
         }
     }
 }
 
+# The drawn cells give one row a stage under one variant, which is reported
+# once.
 proc collect {options} {
     set out [dict get $options out]
     set results [dict get $options results]
     set sections [dict get $options sections]
     set temperatures [dict get $options temperatures]
-    set variants [read_csv [file join $out variants.csv] $::variant_columns]
+    set variants [lsort -unique [lmap row [read_csv [file join $out variants.csv] $::variant_columns] {
+        dict get $row variant
+    }]]
     set rows [list [join $::figure_columns ,]]
     set failed 0
 
-    foreach row $variants {
-        set variant [dict get $row variant]
+    foreach variant $variants {
         set folder [file join $out split $variant]
         file delete -force $folder
         file mkdir [file join $folder cells]
@@ -254,6 +324,16 @@ proc shortest_passing {candidates bound} {
     return $best
 }
 
+proc against_drawn {length drawn} {
+    if {$length < $drawn - $::length_tolerance} {
+        return "shorter than drawn"
+    }
+    if {$length > $drawn + $::length_tolerance} {
+        return "longer than drawn"
+    }
+    return "as drawn"
+}
+
 proc read_figures {path} {
     set figures [dict create]
     foreach row [read_csv $path $::figure_columns] {
@@ -267,6 +347,25 @@ proc read_figures {path} {
     return $figures
 }
 
+proc read_variants {path} {
+    set rows [read_csv $path $::variant_columns]
+    set drawn [dict create]
+    foreach row $rows {
+        foreach key {pullup_w_um pullup_l_um drawn_pullup_l_um} {
+            if {![is_number [dict get $row $key]]} {
+                stop "$path: $key of [dict get $row variant] is not a number: [dict get $row $key]"
+            }
+        }
+        set stage [list [dict get $row cell] [dict get $row stage]]
+        set length [dict get $row drawn_pullup_l_um]
+        if {[dict exists $drawn $stage] && [against_drawn $length [dict get $drawn $stage]] ne "as drawn"} {
+            stop "$path: stage [lindex $stage 1] of [lindex $stage 0] has the drawn lengths [dict get $drawn $stage] and $length"
+        }
+        dict set drawn $stage $length
+    }
+    return $rows
+}
+
 proc figure_of {figures path variant} {
     if {![dict exists $figures $variant]} {
         stop "$path has no row for $variant"
@@ -274,8 +373,12 @@ proc figure_of {figures path variant} {
     dict get $figures $variant
 }
 
+proc percent {value} {
+    expr {$value eq "-" ? "-" : "$value%"}
+}
+
 proc pick {options} {
-    set variants [read_csv [dict get $options variants] $::variant_columns]
+    set variants [read_variants [dict get $options variants]]
     set figures [read_figures [dict get $options figures]]
     if {[catch {read_bins [dict get $options models] pfet_01v8_lvt} bins]} {
         stop $bins
@@ -286,14 +389,16 @@ proc pick {options} {
     }
     set written "written by make [dict get $options target]"
 
-    # every variant, grouped by cell and arrangement
+    # every variant, grouped by cell, stage and arrangement
     set groups [dict create]
-    set lines [list $written "cell,series_l_um,chains,pullup_l_um,bin_edge,nominal_pct,mismatch_pct,holds,worst"]
+    set drawn_lengths [dict create]
+    set lines [list $written "cell,stage,series_l_um,chains,pullup_l_um,bin_edge,nominal_pct,mismatch_pct,holds,worst"]
     foreach row $variants {
         set variant [dict get $row variant]
         set figure [figure_of $figures [dict get $options figures] $variant]
         set length [dict get $row pullup_l_um]
-        set key [list [dict get $row cell] [dict get $row series_l_um] [dict get $row chains]]
+        set key [list [dict get $row cell] [dict get $row stage] [dict get $row series_l_um] [dict get $row chains]]
+        dict set drawn_lengths $key [dict get $row drawn_pullup_l_um]
         if {[catch {bin_edge $bins [dict get $row pullup_w_um] $length} on_edge]} {
             stop "$variant: $on_edge"
         }
@@ -304,49 +409,63 @@ proc pick {options} {
     }
     write_lines [dict get $options levels_out] $lines
 
-    # the rule's length, then each drawn cell as extracted
-    set columns {cell netlist series_l_um chains pullup_l_um nominal_pct mismatch_pct holds}
+    # the rule's length beside the drawn one, then each drawn cell as extracted
+    set columns {cell stage netlist series_l_um chains pullup_l_um drawn_pullup_l_um against_drawn nominal_pct mismatch_pct holds}
     set rows {}
     dict for {key candidates} $groups {
+        lassign $key cell stage series chains
+        set drawn [dict get $drawn_lengths $key]
         set length [shortest_passing $candidates $bound]
         if {$length eq ""} {
-            lappend rows [concat [lindex $key 0] schematic [lrange $key 1 2] [list none - - no]]
+            lappend rows [list $cell $stage schematic $series $chains none [format_length $drawn] - - - no]
             continue
         }
         foreach candidate $candidates {
             lassign $candidate candidate_length level on_edge figure
             if {$candidate_length == $length} break
         }
-        lappend rows [concat [lindex $key 0] schematic [lrange $key 1 2] [list [format_length $length] \
-            [format %.2f [dict get $figure nominal_pct]] [format %.2f [dict get $figure mismatch_pct]] yes]]
+        lappend rows [list $cell $stage schematic $series $chains [format_length $length] [format_length $drawn] \
+            [against_drawn $length $drawn] [format %.2f [dict get $figure nominal_pct]] \
+            [format %.2f [dict get $figure mismatch_pct]] yes]
     }
     if {[dict get $options drawn_variants] ne ""} {
         set drawn [read_figures [dict get $options drawn_figures]]
-        foreach row [read_csv [dict get $options drawn_variants] $::variant_columns] {
+        foreach row [read_variants [dict get $options drawn_variants]] {
             set figure [figure_of $drawn [dict get $options drawn_figures] [dict get $row variant]]
             set holds [expr {[dict get $figure mismatch_pct] <= $bound ? "yes" : "no"}]
-            lappend rows [list [dict get $row cell] extracted [dict get $row series_l_um] [dict get $row chains] \
-                [format_length [dict get $row pullup_l_um]] [format %.2f [dict get $figure nominal_pct]] \
+            lappend rows [list [dict get $row cell] [dict get $row stage] extracted [dict get $row series_l_um] \
+                [dict get $row chains] [format_length [dict get $row pullup_l_um]] \
+                [format_length [dict get $row drawn_pullup_l_um]] - [format %.2f [dict get $figure nominal_pct]] \
                 [format %.2f [dict get $figure mismatch_pct]] $holds]
         }
     }
-    set rows [lsort -index 0 $rows]
+
+    # by cell, then stage in the order first met
+    set order [dict create]
+    foreach row $rows {
+        set stage [lrange $row 0 1]
+        if {![dict exists $order $stage]} {
+            dict set order $stage [dict size $order]
+        }
+    }
+    set ranked [lmap row $rows {list [dict get $order [lrange $row 0 1]] $row}]
+    set rows [lsort -index 0 [lmap entry [lsort -integer -index 0 $ranked] {lindex $entry 1}]]
     write_lines [dict get $options rule_out] [concat [list $written [join $columns ,]] [lmap row $rows {join $row ,}]]
 
     if {[dict get $options rst] ne ""} {
         set lines [list ".. Written by make [dict get $options target]." "" ".. list-table::" "   :header-rows: 1" ""]
-        foreach title {Cell Netlist "Series n-channel L (um)" Chains "Pull-up L (um)" "Worst level, nominal"
-                "Worst level, with the offset" "Holds the rule"} {
+        foreach title {Cell Stage Netlist "Series n-channel L (um)" Chains "Pull-up L (um)" "Drawn pull-up L (um)"
+                "Against drawn" "Worst level, nominal" "Worst level, with the offset" "Holds the rule"} {
             lappend lines "   [expr {$title eq "Cell" ? "* -" : "  -"}] $title"
         }
         foreach row $rows {
-            lassign $row cell netlist series chains length nominal mismatch holds
+            lassign $row cell stage netlist series chains length drawn against nominal mismatch holds
             if {$length eq "none"} {
                 set length "none up to [format_length [lindex [lsort -real [lmap row $variants {dict get $row pullup_l_um}]] end]]"
             }
             set first 1
-            foreach field [list $cell $netlist $series [expr {$chains == 0 ? "-" : $chains}] $length \
-                    [expr {$nominal eq "-" ? "-" : "$nominal%"}] [expr {$mismatch eq "-" ? "-" : "$mismatch%"}] $holds] {
+            foreach field [list $cell $stage $netlist $series [expr {$chains == 0 ? "-" : $chains}] $length $drawn \
+                    $against [percent $nominal] [percent $mismatch] $holds] {
                 lappend lines "   [expr {$first ? "* -" : "  -"}] $field"
                 set first 0
             }
@@ -355,7 +474,7 @@ proc pick {options} {
     }
 }
 
-# the drawn logic cells, for their extracted netlists
+# the drawn logic cells, one row a stage, for their extracted netlists
 proc drawn {cells options} {
     set out [dict get $options out]
     set folder [dict get $options cells]
@@ -363,23 +482,14 @@ proc drawn {cells options} {
     set rows [list [join $::variant_columns ,]]
     dict for {name cell} $cells {
         lassign [read_schematic [file join $folder $name $name.cdl]] ports devices
-        set series [lsort -unique -real [lmap device $devices {
-            if {[device_kind $device] ne "n" || ![is_series $device $ports]} continue
-            dict get $device parameters l
-        }]]
-        set pullups [lmap device $devices {
-            if {[device_kind $device] ne "p"} continue
-            list [dict get $device parameters w] [dict get $device parameters l]
-        }]
-        set pullups [lsort -unique $pullups]
-        if {[llength $pullups] != 1} {
-            stop "$name: the pull-ups differ ([join $pullups {, }]), and the table takes one size"
-        }
-        lassign [lindex $pullups 0] width length
+        set stages [stages $name $devices]
         file mkdir [file join $out cells $name]
         file copy [file join $folder $name cell.tcl] [file join $out cells $name cell.tcl]
-        lappend rows [join [list $name $name [expr {[llength $series] ? [join $series /] : "-"}] \
-            [llength [chains $devices $ports]] $width [format_length $length]] ,]
+        foreach stage $stages {
+            set length [format_length [pullup_size $name $stage l]]
+            lappend rows [join [list $name $name [dict get $stage output] [series_text $stage] \
+                [llength [chains $stage]] [pullup_size $name $stage w] $length $length] ,]
+        }
     }
     write_lines [file join $out variants.csv] $rows
 }

@@ -46,9 +46,9 @@ fi
 # the cell to the search's row and is no second opinion of the offset, which
 # tests/test_levels_offset.sh holds to a hand calculation.
 name=levels/nand3_offset_against_pullup_search
-reference=$(awk -F, '$1 == "ovel_lv__nand3_1" && $2 == "0.35" && $3 == "3" && $4 == "0.65" {print $7 * 0.5 / 100}' \
+reference=$(awk -F, '$1 == "ovel_lv__nand3_1" && $2 == "Y" && $3 == "0.35" && $4 == "3" && $5 == "0.65" {print $8 * 0.5 / 100}' \
     study/results/pullup_levels.csv)
-[ -n "$reference" ] || fail "no row 0.35, 3, 0.65 of ovel_lv__nand3_1 in study/results/pullup_levels.csv"
+[ -n "$reference" ] || fail "no row Y, 0.35, 3, 0.65 of ovel_lv__nand3_1 in study/results/pullup_levels.csv"
 [ -f "$folder/fs/levels_offset.csv" ] || fail "no offset results in $folder/fs"
 level=$(awk -F, '$1 == "ovel_lv__nand3_1" && $2 == "111" && $6 == "100" && $5 == "3" && $8 == "0" \
     {if ($7 > worst) worst = $7; count++} END {if (count == 3) print worst}' "$folder/fs/levels_offset.csv")
