@@ -121,6 +121,21 @@ at a multiple of 0.37 um in y. In x, any start on the 0.01 um grid gives one
 of the 37 offsets. The central block's rows start at 4.32 um in x and
 6.66 um, eighteen tracks, in y (Routed block, section Results).
 
+Abutment
+--------
+
+Sign-off's abutment check places every pair of row cells side by side in
+every flip, in rows that share rails, and runs the kit's rules on the
+array. An ordinary run judges up to 500 junctions. The eleven row cells
+drawn now give 253 junctions in 21 rows, all clean in ``signoff run
+signoff/ovel_lv.toml --only abutment`` at commit 3546c7e. The twelve row
+cells of the first release give 300, so an ordinary run judges them all
+once ovel_lv__conb_1 is drawn, and the pending row plan:release:abutment
+leaves then. Past about fifteen row cells the pairs exceed 500, and only a
+release run (``--release``, up to 5,000 junctions) judges them all. That run
+refuses ``--only`` and fails while signoff/pending holds a row, so it is the
+last step before a release and not a stage of CI.
+
 Layout procedures
 -----------------
 

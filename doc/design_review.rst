@@ -1,12 +1,14 @@
 Design review
 =============
 
-The design review read the ovel_lv architecture in three rounds. The first
+The design review read the ovel_lv architecture in four rounds. The first
 round came before any cell was drawn (rows 1 to 13). The second came after
 the first landing, when the plan set the pull-up length for each cell
 instead of the library (rows 14 to 18). The third came when the plan grew
 from four logic cells to twelve and from a structural block to RTL (rows 19
-to 23). Each finding changed the plan. This table keeps the findings with
+to 23). The fourth came when the plan gained the fast corner, the
+flip-flop and the next release (rows 24 to 27). Each finding changed the
+plan. This table keeps the findings with
 the run or test that covers each. A row whose part of the library is not
 built yet says so.
 
@@ -28,8 +30,9 @@ built yet says so.
        time and the model-load time.
      - ``make test``: the characterisation stage runs ``make model_load``,
        which prints the time ngspice takes to load the kit's combined
-       library, and ``make lib``, which prints each process's time and their
-       count (32 for both corners), and the stage prints its own time.
+       library, and ``make lib``, which prints each process's time, and the
+       stage prints its own time. ``make lib`` runs 138 processes for both
+       corners, within this row's 150 and past finding 24's budget.
    * - 2
      - serious
      - The FO4 bounds came from devices without junction capacitance, so one
@@ -62,8 +65,8 @@ built yet says so.
        nsdm over VGND and psdm over VPWR, so that cells in abutting rows
        always meet with like implants.
      - ``make test``, in ``signoff run signoff/ovel_lv.toml``: checks drc and
-       abutment on ovel_lv__tapvpwrvgnd_1 beside the four logic cells, side
-       by side in every pair and flip (55 junctions in 12 rows), and above
+       abutment on ovel_lv__tapvpwrvgnd_1 beside every other row cell, side
+       by side in every pair and flip (253 junctions in 21 rows), and above
        and below on the sample that signoff draws.
    * - 5
      - serious
@@ -75,8 +78,9 @@ built yet says so.
        global placement and clock tree synthesis also stop without a buffer
        (RSZ-0022 and RSZ-0110), so the block skips them too, each with its
        reason in block/central/config.mk. Since ovel_lv__buf_2 was drawn,
-       the block buffers its ports and runs every repair step, and only the
-       tie repair and the tap as filler stay until conb_1 and fill_1 exist.
+       the block buffers its ports and runs every repair step, and since
+       ovel_lv__fill_1 was drawn it fills the rows. Only the tie repair
+       stays skipped until conb_1 exists.
      - ``make test``: the block stage runs ``make block``, the flow from
        block/central/compare8.v to the final GDS, and ``make
        block_function``, which runs all 65,536 input pairs through the
@@ -103,9 +107,9 @@ built yet says so.
      - Pull-ups at L = 0.6 um, and the locked row output_levels at every
        process section and temperature.
      - ``make test``: ``make levels`` runs bench levels on the schematics of
-       the four logic cells, and ``signoff run`` runs it on their extracted
-       netlists for spec row output_levels. Both gave a worst of 6.494%,
-       ovel_lv__nand3_1 at fs 100 C.
+       the logic cells, and ``signoff run`` runs it on their extracted
+       netlists for spec row output_levels. ``make levels`` gives a worst of
+       4.713%, ovel_lv__nand3_1 at fs 100 C (benches/levels.report).
    * - 8
      - serious
      - The tap and fill leakage rows could not fail, since both cells extract
@@ -150,8 +154,8 @@ built yet says so.
        inverters and picks the one with the least mean FO4 delay at ss
        -40 C among those that hold the level rule, one 0.42 / 0.48 um
        pull-up at 474.6 ns. The sizing study gives both in its sections
-       Devices and Unit inverter. The cells sized on that inverter (study
-       step 3) are not yet built.
+       Devices and Unit inverter, and its section Sizing the cells sized on
+       that inverter in study step 3.
    * - 12
      - minor
      - Met1 tracks at 0.37 um and sites at 0.48 um line up only every 37
@@ -160,16 +164,18 @@ built yet says so.
      - ``make check``: tests/test_layout.tcl tries all 37 offsets in both
        mirror images on pins at and one grid step past the limit, and
        tests/test_build.sh builds a cell whose pin is one grid step short.
-       ``make layout`` applies the same check to every pin of the five
-       cells. In the routed central block the router reached every pin,
+       ``make layout`` applies the same check to every pin of every cell. In the routed central block the router reached every pin,
        and check routed passes in ``signoff run``.
    * - 13
      - minor
      - Twelve row cells in four flips give 576 junctions, more than the 500
        an ordinary run judges.
      - A release run judges them all.
-     - Not yet built. Five row cells are drawn, and every pair and flip of
-       them is judged in each ordinary run.
+     - Finding 27 corrects the count. Twelve row cells give 300 junctions,
+       which an ordinary run judges, and a release run is the last step
+       before a release. Check abutment in ``signoff run`` judges every pair
+       and flip of the eleven drawn row cells, 253 junctions (Cell template,
+       section Abutment).
    * - 14
      - serious
      - An inverter pull-up of 1 x 0.42 / 0.45 um holds its "0" at 3.2% at
@@ -181,9 +187,8 @@ built yet says so.
        turn has its threshold shifted 3 sigma toward leakage, as a fixed gate
        offset. The inverter then needs about L = 0.48 um.
      - Bench levels with the offset: ``make levels`` on the schematic, and
-       bench levels in ``signoff run`` on the extracted cells for the row
-       output_levels_mismatch, which signoff/ovel_lv.toml holds while the
-       locked specification lacks it. tests/test_levels_offset.sh holds the
+       bench levels in ``signoff run`` on the extracted cells for the locked
+       row output_levels_mismatch. tests/test_levels_offset.sh holds the
        offset to a hand calculation of 3 sigma. ``make study_inverters``
        gives the inverter with one 0.42 / 0.45 um pull-up 10.334% and with
        one 0.42 / 0.48 um pull-up 6.239%, and ``make study_pullup_length``
@@ -267,15 +272,16 @@ built yet says so.
      - Every cell issue puts its cells into the routed block on live logic
        in the same landing.
      - Check routed in ``signoff run``, on the landing of each new cell.
-       Not yet built, since no cell has been added after the central block,
-       in which check routed finds every drawn row cell.
+       inv_2, buf_2, nand2_1, nor3_1, oai21_1 and fill_1 each went into the
+       central block in the landing that drew them, and check routed finds
+       every drawn row cell there.
    * - 22
      - serious
      - OpenROAD's filler placement fills each gap from the first of equally
        wide fillers, so with the tap listed before fill_1 no fill_1 is
        placed and the filler's abutment in a block is never seen.
      - fill_1 alone is the filler, and taps come from tapcell.
-     - Check routed in ``signoff run``: the central block places 479
+     - Check routed in ``signoff run``: the central block places 475
        ovel_lv__fill_1 and 13 taps from tapcell, and check routed finds
        fill_1 as drawn (Routed block, section Results).
    * - 23
@@ -287,13 +293,54 @@ built yet says so.
        logic cell, the locked specification gains output_levels_mismatch,
        later cells are drawn at the rule, and the budget counts the total
        less every physical-only class.
-     - Bench levels with the offset in ``signoff run``, for the row
-       output_levels_mismatch that signoff/ovel_lv.toml holds while the
-       locked specification lacks it (pending row
-       plan:spec:locked_levels_mismatch). The cells of sizing study step 3
-       hold it, 8.256% at worst in the sign-off run of ``make test``.
+     - Bench levels with the offset in ``signoff run``, for the locked row
+       output_levels_mismatch, over every output and every inner node that
+       drives a gate. The cells of sizing study step 3 hold it, 8.256% at
+       worst in the sign-off run of ``make test``.
        block/instances.tcl counts the total less taps, fillers, end caps and
        generic physical cells, and tests/test_block.sh holds it to a report
        with fillers and taps, one at and one past the limit, one without its
        tap count and one whose classes do not add up. No block fills with
        fill_1 yet, which is not drawn.
+   * - 24
+     - serious
+     - One ngspice process for each arc, quiet arc and leakage set gives 69
+       a corner for the nine logic cells, 207 with the fast corner, and
+       about 1,000 for the next release at three corners, over 100 minutes
+       on two cores.
+     - One ngspice process for each cell and corner, which loads the models
+       once and steps every arc, quiet arc and leakage state, under 80
+       processes and at most 30 minutes of the CI run on two cores.
+     - Not yet built. ``make lib`` in the characterisation stage of ``make
+       test`` still runs one process for each arc, quiet arc and leakage
+       set, 138 for both corners, and the pending row
+       plan:budget:characterisation holds the miss.
+   * - 25
+     - serious
+     - The plan put the drive-2 and wider cells and the fast corner ahead of
+       the flip-flop, against the requirement that the sequential cells
+       pass before more cells are added.
+     - The fast corner and the flip-flop with its registered block come
+       straight after the first release, then drive-2 and the wider set.
+     - signoff/pending, whose rows of the next release give that order: the
+       characteriser's budget and the fast corner, the flip-flop, the
+       drive-2 variants, then the wider set.
+   * - 26
+     - minor
+     - The flip-flop would land without a block that uses it, and check
+       routed demands every row cell in the block that ``[routed]`` names.
+     - The flip-flop lands together with the registered alu8 and its clock
+       tree.
+     - Not yet built. The flip-flop and alu8 stand in signoff/pending as
+       plan:cell:ovel_lv__dfxtp_1 and plan:block:alu8.
+   * - 27
+     - minor
+     - Finding 13 overstated the abutment count. Twelve row cells give 300
+       junctions, within the 500 of an ordinary run, and a release run
+       refuses ``--only`` and fails while any pending row stands.
+     - plan:release:abutment leaves signoff/pending when the ordinary run
+       counts all twelve row cells, and the release run is the last step
+       before a release.
+     - Check abutment in ``signoff run``, whose item gives 253 junctions in
+       21 rows for the eleven drawn row cells (Cell template, section
+       Abutment). ovel_lv__conb_1 is not drawn, so the pending row stays.

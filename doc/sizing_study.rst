@@ -5,15 +5,17 @@ The sizing study sets the devices of every ovel_lv cell from simulation of
 the kit's models at 0.5 V, with the hand analysis of Design and Analysis of
 VLSI Subsystems, Lecture 28, as its method. The steps of the study follow the
 architecture's section Sizing study. Steps 1 to 4 and the pull-up length of
-each central cell are below. ``make study`` runs them again, writes their
+every logic cell are below. ``make study`` runs them again, writes their
 figures to study/results/ and rewrites the tables that this document
 includes from doc/sizing_study/, each of which names the make target that
 wrote it. The lecture's figures stand beside ours as context and are not
 pass marks.
 
-The pull-up length search took 24 minutes on two cores at commit b219f36,
-and 8 minutes on eight cores (43 minutes of processor time) for the cells
-of step 3. The other targets take one to three minutes each. CI runs none
+The pull-up length search over the nine logic cells took 30.5 minutes of
+wall time with eight make jobs on an eight-core machine at commit 51e2bc0,
+the run whose results study/results/pullup_length.csv and
+study/results/pullup_levels.csv hold. Its 40 ngspice processes took 82 to
+515 s each there. The other targets take one to three minutes each. CI runs none
 of them. It runs the tests of the study's scripts, and the levels bench
 with the offset on the extracted library cells in ``signoff run``.
 
@@ -93,43 +95,62 @@ mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, applied as a
 fixed source in series with the gate. It is 3 x 25.05 mV for a 0.42 / 0.45
 um pull-up.
 
-``make study_pullup_length`` first searches the schematic. It writes each
-central cell with every pull-up at each of seven lengths from 0.45 to 0.75
-um, keeping the drawn finger counts, and runs the levels bench with the
-offset on every copy. A cell with series n-channel devices is also written
-with those devices at L = 0.5 um, once with all its parallel chains and once
-with one chain fewer, to weigh the architecture's proposal that longer
-series devices hold the level with fewer fingers. L = 0.5 um is a bin edge
-of nfet_01v8_lvt, so a cell drawn that way would take a length off the edge.
-The search then runs the same bench on the extracted netlists of the cells
-as drawn. The table gives the rule's
-length for each arrangement and the extracted cells' levels.
-study/results/pullup_levels.csv holds every length tried.
+``make study_pullup_length`` first searches the schematic. It reads each
+logic cell as stages, each a group of devices joined through drain and
+source nodes other than the supplies, and names a stage by its output, the
+one node that both an n-channel and a p-channel device touch. ovel_lv__buf_2
+has two stages, A_N and X, and every other cell one. Each stage is written
+with its pull-ups at each of seven lengths from 0.45 to 0.75 um while the
+other stages keep their drawn lengths and every finger count stays as
+drawn, and the levels bench with the offset runs on every copy. It judges
+every output and every inner node that drives a gate, so a stage's copy is
+held by the worst node of the whole cell. A stage with series n-channel
+devices is also written with those devices at L = 0.5 um, once with all its
+parallel chains and once with one chain fewer, to weigh the architecture's
+proposal that longer series devices hold the level with fewer fingers. L =
+0.5 um is a bin edge of nfet_01v8_lvt, so a cell drawn that way would take a
+length off the edge. The search then runs the same bench on the extracted
+netlists of the cells as drawn. The table gives the rule's length for each
+stage and arrangement beside the stage's drawn length, and the extracted
+cells' levels. study/results/pullup_levels.csv holds every length tried.
 
-The schematic search gives these lengths.
+Every cell as drawn has each stage at the rule's length, and every one holds
+the rule as extracted. The schematic and extracted levels agree to 0.01
+points. No drawn arrangement is longer than the rule needs, so no cell is
+redrawn.
 
 - The inverter, with one pull-up finger against two pull-down fingers,
   needs 0.48 um (6.24% with the offset). At 0.45 um it reaches 10.33%. The
   first landing's inverter, with two pull-up fingers, needed 0.52 um in the
   same search at commit b219f36.
-- NOR2 needs 0.60 um (7.35%), and at 0.52 um it reaches 26.42%. Its "0" is
-  held by a single n-channel finger against two leaking chains, so its
-  series pull-ups do not let it take the inverter's length, as the
-  architecture expected of a cell whose pull-ups are in series.
+- ovel_lv__inv_2 and the X stage of ovel_lv__buf_2 need 0.45 um, the
+  shortest length searched. One shifted pull-up leaks beside a nominal one
+  against four pull-down fingers, 6.05% in inv_2. The A_N stage of buf_2
+  is inv_1's and needs inv_1's 0.48 um. Both rows of buf_2 give the cell's
+  worst, 6.24%, which lies at A_N in every copy, so X's own level does not
+  decide its row. The copy with X at 0.45 um holds, and no shorter length
+  is on the grid.
+- NOR2 and NOR3 need 0.60 um (7.35% and 7.05%), and NOR2 reaches 26.42% at
+  0.52 um. The "0" is held by a single n-channel finger against two leaking
+  chains, so series pull-ups do not let these cells take the inverter's
+  length, as the architecture expected of a cell whose pull-ups are in
+  series.
 - AOI21 needs 0.60 um (7.46%). With its A1 and A2 devices at L = 0.5 um it
   still needs 0.60 um (7.00%), and with one chain of them fewer 0.65 um
   (9.99%, on the bound).
+- NAND2 and OAI21, whose "0" is held by a stack against parallel pull-ups,
+  need 0.60 um (8.22% and 8.04%). With their series devices at L = 0.5 um
+  both hold at 0.60 um with all chains (5.80% and 5.69%) and need 0.70 um
+  with one chain fewer.
 - NAND3 needs 0.65 um (8.26%), as the design review's finding 15 gave. With
   its series devices at L = 0.5 um and three chains it holds at 0.60 um
-  (8.19%), and with two chains it needs 0.70 um (7.47%).
+  (8.19%), the one arrangement whose rule length is shorter than drawn, and
+  with two chains it needs 0.70 um (7.47%).
 
 Every worst case lies at fs 100 C, in a state whose "0" is held against
 off pull-ups, with one of those pull-ups shifted. With its A1 and A2
 devices at 0.5 um, AOI21's worst state moves from A1 = A2 = 1, B1 = 0 to
-A1 = A2 = 0, B1 = 1, where the single B1 finger holds the "0". Every cell
-as redrawn in the section Sizing has its pull-ups at the rule's length,
-and every one holds the rule as extracted. The schematic and extracted
-levels agree to 0.01 points.
+A1 = A2 = 0, B1 = 1, where the single B1 finger holds the "0".
 
 The design review's probes stand beside these as context. They gave the
 inverter with one 0.42 / 0.45 um pull-up 10.3% with the offset (10.334% in
@@ -477,10 +498,10 @@ ovel_lv__inv_2
 
 ovel_lv__buf_2
    The first stage is ovel_lv__inv_1's devices and the second
-   ovel_lv__inv_2's, so the second stage takes inv_2's 0.45 um. The bench
-   judges only the output X, 6.054% with the offset. The inner node A_N,
-   measured once through a copy of the cell that makes it an output, stays
-   within 6.239%, but no check holds it.
+   ovel_lv__inv_2's, so the second stage takes inv_2's 0.45 um. Bench
+   levels judges the output X and the inner node A_N, which drives the
+   second stage's gates. With the offset, X reaches 6.054% and A_N 6.239%,
+   both at fs 100 C (``make levels``, benches/levels.report).
 
 ovel_lv__nand2_1
    Half the lecture's method on the unit inverter, as the NAND3: two chains
