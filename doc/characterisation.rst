@@ -31,11 +31,14 @@ under build/char/CORNER, with one thread:
 * each quiet arc, stepping through the seven slews,
 * each logic cell's leakage, one operating point per input state.
 
-The five central cells have eleven arcs and eighteen quiet arcs, so both
-corners take 68 processes, within the architecture's budget of 150. On the
-eight-core machine, shared with other work, ``make -j4 lib verilog`` took
-3.7 minutes of wall time and 14 minutes of processor time. A quiet arc's
-process took 10 to 13 s, most of it the loading of the model library.
+The nine logic cells have 59 arcs and quiet arcs and nine leakage sets, so
+with the FO4 run a corner takes 69 processes and both corners 138. That is
+past the architecture's budget of one process for each cell and corner,
+which the fast corner's landing brings in (pending row
+plan:budget:characterisation). In the clean-clone CI run at commit c7457b3
+on an eight-core machine the characterisation stage, ``make model_load lib
+verilog`` with eight jobs, took 309 s, and the model library took 11.2 s
+to load.
 
 Arcs
 ~~~~
