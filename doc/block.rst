@@ -45,7 +45,7 @@ signoff's LVS of the block found its ports unconnected.
 The technology's base path is empty, so KLayout takes ovel_lv.lyp from the
 folder that holds ovel_lv.lyt, wherever the platform is copied. The flow's
 GDS step reads neither the base path nor the layer properties, and
-tests/test_platform_copy.sh runs that step from a copy whose first folder is
+tests/test_block.sh runs that step from a copy whose first folder is
 gone. The flow's klayout_ targets load the flow's own copy of the technology
 from the block's objects folder, which holds no ovel_lv.lyp, so they find no
 layer properties.

@@ -173,4 +173,105 @@ head -n 40 "$root/block/central/compare8.v" > "$scratch/cut.v"
 expect block/function_cut_short 2 'iverilog failed' "$function" "$scratch/cut.v" "$view"
 expect block/function_missing 2 'no file ' "$function" "$scratch/none.v" "$view"
 
+# a platform copied away from the folder that built it
+copy=$scratch/copy
+mkdir -p "$copy"
+
+# The cells' GDS is built in a copy of the project, because make check runs
+# ahead of the library's build and build/ belongs to it.
+mkdir -p "$copy/project"
+cp -r "$root"/{Makefile,layout,tech,block,cells,benches,char,study} "$copy/project/"
+first=$copy/first/ovel_lv
+expect platform_copy/platform_built 0 '' make -s -j2 -C "$copy/project" platform PLATFORM_DIR="$first" \
+    PLATFORM_LEFS="$(echo "$root"/views/lef/*.lef)" \
+    PLATFORM_LIB="$root/views/lib/ovel_lv__tt_025C_0v50.lib $root/views/lib/ovel_lv__ss_n40C_0v50.lib"
+
+# compare2 is routed on the first platform at a utilization of 30, because
+# its own 40 stops global placement with GPL-0301 once the ports are buffered.
+flow() {
+    local platform=$1 work=$2
+    shift 2
+    make -s -j1 --no-print-directory -f "$flow_home/Makefile" DESIGN_CONFIG="$cases/compare2.mk" \
+        DESIGN_HOME="$cases" PLATFORM_DIR="$platform" WORK_HOME="$work" FLOW_HOME="$flow_home" \
+        NUM_CORES=2 CORE_UTILIZATION=30 OR_SEED=1 "$@"
+}
+results=results/ovel_lv/compare2/base
+expect platform_copy/routed 0 '' flow "$first" "$copy/flow" "$copy/flow/$results/6_final.def"
+
+# the copy, with nothing left of the first platform
+mkdir -p "$copy/second"
+cp -r "$first" "$copy/second/"
+rm -rf "$copy/first"
+second=$copy/second/ovel_lv
+
+# The planted copy's technology keeps the first folder as its base path, as a
+# platform built with an absolute base path would.
+mkdir -p "$copy/planted"
+cp -r "$second" "$copy/planted/"
+planted=$copy/planted/ovel_lv
+sed -i "s|<base-path>.*</base-path>|<base-path>$first/</base-path>|" "$planted/ovel_lv.lyt"
+cp -r "$copy/flow" "$copy/planted_flow"
+
+# GDS step from each copy
+expect platform_copy/gds_step 0 '' flow "$second" "$copy/flow" do-gds
+expect platform_copy/planted_gds_step 0 '' flow "$planted" "$copy/planted_flow" do-gds
+
+# the merged GDS without the cells' layout
+klayout -zz -rd design_name=compare2 -rd in_def="$copy/flow/$results/6_final.def" -rd in_files= -rd seal_file= \
+    -rd out_file="$copy/without_cells.gds" -rd layer_map= \
+    -rd tech_file="$copy/flow/objects/ovel_lv/compare2/base/klayout.lyt" \
+    -r "$flow_home/util/def2stream.py" > /dev/null 2>&1
+
+# The technology must take its files from the platform it is in, and the
+# merged GDS must hold every cell of the netlist with its own met1 shapes, on
+# the kit's 68/20. The flow's GDS step does not read the base path, so the
+# planted copy writes the same GDS and only the technology tells it apart.
+cat > "$copy/check.py" <<'EOF'
+import os
+import sys
+import pya
+
+problems = []
+
+technology = pya.Technology()
+technology.load(lyt)
+base = os.path.realpath(technology.base_path())
+if base != os.path.realpath(platform):
+    problems.append(f"technology base path {base} is not the platform folder {platform}")
+properties = technology.eff_layer_properties_file()
+if not os.path.isfile(properties):
+    problems.append(f"no layer properties {properties}")
+
+layout = pya.Layout()
+layout.read(gds)
+tops = [cell.name for cell in layout.top_cells()]
+if tops != [design]:
+    problems.append(f"top cells {tops}, not {design}")
+met1 = layout.find_layer(68, 20)
+found = {cell.name: cell for cell in layout.each_cell() if cell.name.startswith("ovel_lv__")}
+for name in cells.split():
+    if name not in found:
+        problems.append(f"no cell {name}")
+for name, cell in sorted(found.items()):
+    if cell.is_empty() or met1 is None or cell.shapes(met1).is_empty():
+        problems.append(f"cell {name} has no met1")
+
+for problem in problems:
+    print(problem)
+if problems:
+    sys.exit(1)
+print(f"{design}: {len(found)} ovel_lv cells, each with met1, technology in {platform}")
+EOF
+netlist_cells=$(grep -oE '^ *ovel_lv__[a-z0-9_]+' "$cases/compare2.v" | sort -u | tr -d ' ' | tr '\n' ' ')
+check() {
+    klayout -b -rd lyt="$1/ovel_lv.lyt" -rd platform="$1" -rd gds="$2" -rd design=compare2 \
+        -rd cells="$netlist_cells" -r "$copy/check.py"
+}
+expect platform_copy/gds_from_copy 0 '^compare2: [0-9]+ ovel_lv cells, each with met1, technology in ' \
+    check "$second" "$copy/flow/$results/6_final.gds"
+expect platform_copy/planted_base_path 1 "^technology base path .*/first/ovel_lv is not the platform folder" \
+    check "$planted" "$copy/planted_flow/$results/6_final.gds"
+expect platform_copy/without_cells 1 '^cell ovel_lv__inv_1 has no met1$' check "$second" "$copy/without_cells.gds"
+expect platform_copy/gds_missing 1 'Unable to open file' check "$second" "$copy/none.gds"
+
 exit $failed
