@@ -199,9 +199,9 @@ $(fo4_hd_results): $(bench_build)/fo4_hd/%/finished: benches/fo4_hd.sp \
 fo4_hd: $(fo4_hd_results) $(deck_inputs)
 	$(call deck_report,fo4_hd,fo4_hd,$(fo4_hd_figures),$(fo4_hd_corners),no)
 
-# tap ties from Magic's own extraction
-# signoff's extraction leaves the tap's VPB and VNB unconnected (see
-# signoff/pending), so this target stands in for the row tap_tie.
+# connection of the tap's ties, not their resistance
+# This runs on Magic's own extraction, because signoff's leaves the tap's
+# VPB and VNB unconnected (see signoff/pending).
 tap_own_netlist := $(bench_build)/tap_own/magic/ovel_lv__tapvpwrvgnd_1.spice
 tap_own_results := $(bench_corners:%=$(bench_build)/tap_own/%/finished)
 

@@ -118,8 +118,9 @@ built yet says so.
        resistance instead.
      - Bench tap for spec row tap_tie, which stays open with a tool: reason,
        because signoff's extraction leaves the tap's VPB and VNB unconnected.
-       ``make tap_own`` stands in, with Magic's own extraction, and fails on
-       the planted fault tap_cut_ntap, which removes the n-tap. Bench fill
+       ``make tap_own`` shows that the ties connect, on Magic's own
+       extraction, and fails on the planted fault tap_cut_ntap, which removes
+       the n-tap. The tap misses tap_tie by its contact resistance. Bench fill
        for spec row fill_isolation passes in ``signoff run`` at both corners,
        but signoff's extraction of ovel_lv__fill_1 leaves VPB and VNB on
        floating nets, so it cannot show a bridge; ``make fill_own``, the
