@@ -177,12 +177,12 @@ An output's max_capacitance is the load at which its slowest transition at
 the slow corner reaches that corner's max_transition, 6700 ns, so that at
 ss_n40C_0v50 a net driven to max_capacitance never breaks the next input's
 max_transition. At sf -40 C the slowest transitions of most outputs go past
-max_transition at that load. The slowest transition at a load index is the
-greatest over the output's arcs, both edges and all seven slews. The
-crossing is taken on the straight line between the two load indices around
-it and rounded down to three figures. An output that stays below
-max_transition up to the last load index takes that index. Both corners'
-Liberty files carry the same value.
+max_transition at that load, which no bench of the project measures. The
+slowest transition at a load index is the greatest over the output's arcs,
+both edges and all seven slews. The crossing is taken on the straight line
+between the two load indices around it and rounded down to three figures.
+An output that stays below max_transition up to the last load index takes
+that index. Both corners' Liberty files carry the same value.
 
 =================  ======================  ===============  =================
 output             slowest transition at   max_capacitance  slowest transition

@@ -1,6 +1,6 @@
 # ovel_lv
 
-ovel_lv is a static CMOS standard-cell library for SKY130 that runs from a 0.5 V supply. Cells sit on rows 3.33 um high built from the library's own site, ovel_lv_unit (0.48 um), with met1 tracks on a 0.37 um pitch. Every cell is painted and labelled by a Magic Tcl program in cells/CELL/CELL.tcl, on shared procedures in layout/stdcell.tcl. The transistors are the kit's nfet_01v8_lvt and pfet_01v8_lvt. Every figure holds at 0.5 V. No supply tolerance is characterised, and with the supply 10% low a static output at fs 100 C is past the 10% level bound.
+ovel_lv is a static CMOS standard-cell library for SKY130 that runs from a 0.5 V supply. Cells sit on rows 3.33 um high built from the library's own site, ovel_lv_unit (0.48 um), with met1 tracks on a 0.37 um pitch. Every cell is painted and labelled by a Magic Tcl program in cells/CELL/CELL.tcl, on shared procedures in layout/stdcell.tcl. The transistors are the kit's nfet_01v8_lvt and pfet_01v8_lvt. Every figure holds at 0.5 V. No supply tolerance is characterised, and with the supply 10% low a static output at fs 100 C is past the 10% level bound. The levels bench runs at 0.5 V only.
 
 ## Cells
 
@@ -38,7 +38,7 @@ Rows must start at a multiple of 0.37 um in y, on a horizontal met1 track line, 
 
 The flow sizes the core from the netlist alone, and global placement then puts an ovel_lv__buf_2 on every port, so a netlist of a few cells can overfill its core at the central block's CORE_UTILIZATION of 30. A six-cell netlist from RTL, run outside the project, stopped in global placement with GPL-0301 at 40 and at 30 and routed at 15. The project's own small case, the eleven-cell netlist tests/cases/block/compare2.v with six port buffers, stopped with GPL-0301 at 40, where the buffers took the placement's utilization from 63% to 111%, and routed without violations at 35, 30, 20, 15 and 10 (OR_SEED 42, commit 3546c7e). Start such a block at 15 or less.
 
-Two corners have Liberty, tt_025C_0v50 for typical timing and ss_n40C_0v50 for setup. No Liberty covers the skewed sections. At sf -40 C every logic cell has arcs slower than the ss_n40C_0v50 Liberty gives, most on rising outputs, and at fs -40 C some falling arcs are too, so setup signed off on it does not hold for skewed silicon. There is no fast corner for hold analysis yet. ovel_lv__buf_2 is the platform's buffer and ABC driver, so Yosys maps RTL onto the library with its default `abc -liberty` script, and the flow's repair steps buffer ports and nets. No tie cell is drawn yet, so the flow cannot repair tie fanout. ovel_lv__fill_1 fills every gap in a row. The Verilog view reads in Yosys with or without `-specify`, and in Icarus with `-gspecify`.
+Two corners have Liberty, tt_025C_0v50 for typical timing and ss_n40C_0v50 for setup. No Liberty covers the skewed sections. At sf -40 C every logic cell has arcs slower than the ss_n40C_0v50 Liberty gives, most on rising outputs, and at fs -40 C some falling arcs are too, so setup signed off on it does not hold for skewed silicon. The project runs no timing bench at sf or fs. There is no fast corner for hold analysis yet. ovel_lv__buf_2 is the platform's buffer and ABC driver, so Yosys maps RTL onto the library with its default `abc -liberty` script, and the flow's repair steps buffer ports and nets. No tie cell is drawn yet, so the flow cannot repair tie fanout. ovel_lv__fill_1 fills every gap in a row. The Verilog view reads in Yosys with or without `-specify`, and in Icarus with `-gspecify`.
 
 ## Commands
 
